@@ -1,0 +1,49 @@
+# semita-switch build
+
+SHELL := /bin/bash
+export TMPDIR := /tmp
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := tx_arm rx_arm term_arm level_shifter charge_pump
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DECODER := build/decoder/decoder_gates.spice build/decoder/decoder.vvp
+BENCHES := rf_small harmonics stress trim pump idd function switching
+
+.PHONY: all build netlists decoder tt test check trim clean
+all: build tt
+
+build: netlists decoder
+
+netlists: $(NETLISTS)
+
+# netlist one leaf; xschem needs its own folder in HOME
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# synthesise the decoder, write its gates and build its d_cosim model
+decoder: $(DECODER)
+
+$(DECODER) &: rtl/decoder.sv scripts/build_decoder.sh scripts/synth_decoder.tcl scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
+	scripts/build_decoder.sh
+
+# run the main benches at the typical corner
+tt: build
+	signoff sim signoff/semita_switch.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/tt
+
+test:
+	python3 -m unittest discover -s tests -v
+
+# sign off every configuration
+check: build test
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# trim over corners and mismatch samples, recorded in doc/trim_record.csv
+trim: build
+	scripts/trim_sweep.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,138 @@
+semita-switch off-device stress, TX mode into 3:1
+.include $ROOT/spice/semita_core.spice
+.param vneg=-1.75
+
+* supplies and rail
+vdd VDD 0 {vdd}
+vneg VNEG 0 {vneg}
+vclk CLK 0 0
+
+* TX mode enables
+vtxs EN_TXS 0 {vdd}
+vtxh EN_TXH 0 0
+vrxs EN_RXS 0 0
+vrxh EN_RXH 0 {vdd}
+vts EN_TS 0 0
+
+* mid trim code
+vt3 TRIM3 0 0
+vt2 TRIM2 0 {vdd}
+vt1 TRIM1 0 {vdd}
+vt0 TRIM0 0 {vdd}
+
+xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG VDD 0 semita_core
+
+* steer the shifter latches to the TX state
+.nodeset v(xcore.g_txs)={vdd} v(xcore.b_txs)=0 v(xcore.g_txh)={vneg} v(xcore.b_txh)={vneg}
+.nodeset v(xcore.g_rxs)={vneg} v(xcore.b_rxs)={vneg} v(xcore.g_rxh)={vdd} v(xcore.b_rxh)=0
+.nodeset v(xcore.g_ts)={vneg} v(xcore.b_ts)={vneg}
+
+* +10 dBm available (2 V peak EMF behind 50 ohm), 3:1 load at ANT
+vsrc src 0 dc 0 sin(0 2 2.45e9)
+rtx src TX 50
+rant ANT 0 150
+rrx RX 0 50
+
+.control
+set num_threads=1
+save v(xcore.xtx.g1_h) v(xcore.xtx.b1_h) v(TX) v(xcore.xtx.n1_h) v(xcore.xtx.g2_h) v(xcore.xtx.b2_h) v(xcore.xtx.n2_h) v(xcore.xtx.g3_h) v(xcore.xtx.b3_h) v(xcore.xrx.g1_s) v(xcore.xrx.b1_s) v(ANT) v(xcore.xrx.n1_s) v(xcore.xrx.g2_s) v(xcore.xrx.b2_s) v(xcore.xrx.n2_s) v(xcore.xrx.g3_s) v(xcore.xrx.b3_s) v(RX) v(xcore.xterm.g1_s) v(xcore.xterm.b1_s) v(xcore.xterm.n1_s) v(xcore.xterm.g2_s) v(xcore.xterm.b2_s) v(xcore.xterm.n2_s) v(xcore.xterm.g3_s) v(xcore.xterm.b3_s) v(xcore.xterm.tn) v(xcore.g_txs)
+
+* run 150 carrier periods at 100 points a period and keep the last 20
+let period = 1/2.45e9
+let step = period/100
+let stop = 150*period
+let keep = 130*period
+tran $&step $&stop $&keep $&step
+
+* check that the series gate of the transmit arm is on
+let on_now = v(xcore.g_txs)[length(time) - 1]
+if on_now lt 1.5
+  echo "gate lines wrong: tx series gate $&on_now V"
+  quit 1
+end
+
+* track the worst terminal swing of each off device
+let gate_worst = 0
+let body_worst = 0
+* tx shunt stack
+let swing = maximum(abs(v(xcore.xtx.g1_h) - v(TX)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.g1_h) - v(xcore.xtx.n1_h)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.b1_h) - v(TX)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xtx.b1_h) - v(xcore.xtx.n1_h)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xtx.g2_h) - v(xcore.xtx.n1_h)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.g2_h) - v(xcore.xtx.n2_h)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.b2_h) - v(xcore.xtx.n1_h)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xtx.b2_h) - v(xcore.xtx.n2_h)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xtx.g3_h) - v(xcore.xtx.n2_h)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.g3_h) - 0))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xtx.b3_h) - v(xcore.xtx.n2_h)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xtx.b3_h) - 0))
+let body_worst = body_worst lt swing ? swing : body_worst
+
+* rx series stack
+let swing = maximum(abs(v(xcore.xrx.g1_s) - v(ANT)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.g1_s) - v(xcore.xrx.n1_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.b1_s) - v(ANT)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xrx.b1_s) - v(xcore.xrx.n1_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xrx.g2_s) - v(xcore.xrx.n1_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.g2_s) - v(xcore.xrx.n2_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.b2_s) - v(xcore.xrx.n1_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xrx.b2_s) - v(xcore.xrx.n2_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xrx.g3_s) - v(xcore.xrx.n2_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.g3_s) - v(RX)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xrx.b3_s) - v(xcore.xrx.n2_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xrx.b3_s) - v(RX)))
+let body_worst = body_worst lt swing ? swing : body_worst
+
+* term series stack
+let swing = maximum(abs(v(xcore.xterm.g1_s) - v(ANT)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.g1_s) - v(xcore.xterm.n1_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.b1_s) - v(ANT)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xterm.b1_s) - v(xcore.xterm.n1_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xterm.g2_s) - v(xcore.xterm.n1_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.g2_s) - v(xcore.xterm.n2_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.b2_s) - v(xcore.xterm.n1_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xterm.b2_s) - v(xcore.xterm.n2_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xterm.g3_s) - v(xcore.xterm.n2_s)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.g3_s) - v(xcore.xterm.tn)))
+let gate_worst = gate_worst lt swing ? swing : gate_worst
+let swing = maximum(abs(v(xcore.xterm.b3_s) - v(xcore.xterm.n2_s)))
+let body_worst = body_worst lt swing ? swing : body_worst
+let swing = maximum(abs(v(xcore.xterm.b3_s) - v(xcore.xterm.tn)))
+let body_worst = body_worst lt swing ? swing : body_worst
+
+echo "vgd_max_v = $&gate_worst"
+echo "vbd_max_v = $&body_worst"
+.endc
+.end

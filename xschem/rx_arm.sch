@@ -1,0 +1,450 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p0 lab=ANT}
+C {lab_pin.sym} -600 -400 0 0 {name=l1 sig_type=std_logic lab=ANT}
+C {iopin.sym} -600 -360 0 0 {name=p1 lab=RX}
+C {lab_pin.sym} -600 -360 0 0 {name=l3 sig_type=std_logic lab=RX}
+C {ipin.sym} -600 -320 0 0 {name=p2 lab=GS}
+C {lab_pin.sym} -600 -320 0 0 {name=l5 sig_type=std_logic lab=GS}
+C {ipin.sym} -600 -280 0 0 {name=p3 lab=BS}
+C {lab_pin.sym} -600 -280 0 0 {name=l7 sig_type=std_logic lab=BS}
+C {ipin.sym} -600 -240 0 0 {name=p4 lab=GH}
+C {lab_pin.sym} -600 -240 0 0 {name=l9 sig_type=std_logic lab=GH}
+C {ipin.sym} -600 -200 0 0 {name=p5 lab=BH}
+C {lab_pin.sym} -600 -200 0 0 {name=l11 sig_type=std_logic lab=BH}
+C {iopin.sym} -600 -160 0 0 {name=p6 lab=VDD}
+C {lab_pin.sym} -600 -160 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {iopin.sym} -600 -120 0 0 {name=p7 lab=VSS}
+C {lab_pin.sym} -600 -120 0 0 {name=l15 sig_type=std_logic lab=VSS}
+T {series stack} -100 -120 0 0 0.4 0.4 {}
+T {W=320, stack off capacitance near 27 fF} -100 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1_s
+L=0.15
+W=320
+nf=32
+mult=1
+ad=46.400
+pd=329.280
+as=49.300
+ps=349.860
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 0 {name=l19 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} -20 60 0 0 {name=l20 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} 20 90 0 0 {name=l21 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 20 60 0 0 {name=l22 sig_type=std_logic lab=b1_s}
+T {W/nf from the Ron and off-capacitance budget} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -160 60 0 0 {name=RG1_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -160 30 0 0 {name=l25 sig_type=std_logic lab=gn_s}
+C {lab_pin.sym} -160 90 0 0 {name=l26 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} -180 60 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} -145 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 160 60 0 0 {name=RB1_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 160 30 0 0 {name=l30 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 160 90 0 0 {name=l31 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 140 60 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 175 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 60 0 0 {name=RDS1_s
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 30 0 0 {name=l35 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} 320 90 0 0 {name=l36 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 300 60 0 0 {name=l37 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 335 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=CC1_s
+model=cap_mim_m3_1
+W=7.75
+L=7.75
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 640 30 0 0 {name=l40 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} 640 90 0 0 {name=l41 sig_type=std_logic lab=n1_s}
+T {1.5 times the device off capacitance, evens the off voltage along the stack} 655 95 0 0 0.2 0.2 {}
+C {capa.sym} 480 60 0 0 {name=CPW1_s
+m=1
+value=42f}
+C {lab_pin.sym} 480 30 0 0 {name=l44 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 480 90 0 0 {name=l45 sig_type=std_logic lab=dnw_s}
+T {estimate, p-well to deep n-well, 347 um2 island} 495 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M2_s
+L=0.15
+W=320
+nf=32
+mult=1
+ad=46.400
+pd=329.280
+as=49.300
+ps=349.860
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 290 0 0 {name=l48 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} -20 320 0 0 {name=l49 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} 20 350 0 0 {name=l50 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 20 320 0 0 {name=l51 sig_type=std_logic lab=b2_s}
+T {same as the top device} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -160 320 0 0 {name=RG2_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -160 290 0 0 {name=l54 sig_type=std_logic lab=gn_s}
+C {lab_pin.sym} -160 350 0 0 {name=l55 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} -180 320 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} -145 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 160 320 0 0 {name=RB2_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 160 290 0 0 {name=l59 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 160 350 0 0 {name=l60 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 140 320 0 0 {name=l61 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 175 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 320 0 0 {name=RDS2_s
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 290 0 0 {name=l64 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 320 350 0 0 {name=l65 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 300 320 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 335 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 320 0 0 {name=CC2_s
+model=cap_mim_m3_1
+W=5.29
+L=5.29
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 640 290 0 0 {name=l69 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 640 350 0 0 {name=l70 sig_type=std_logic lab=n2_s}
+T {0.7 times the device off capacitance, evens the off voltage along the stack} 655 355 0 0 0.2 0.2 {}
+C {capa.sym} 480 320 0 0 {name=CPW2_s
+m=1
+value=42f}
+C {lab_pin.sym} 480 290 0 0 {name=l73 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 480 350 0 0 {name=l74 sig_type=std_logic lab=dnw_s}
+T {estimate, p-well to deep n-well, 347 um2 island} 495 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=M3_s
+L=0.15
+W=320
+nf=32
+mult=1
+ad=46.400
+pd=329.280
+as=49.300
+ps=349.860
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 550 0 0 {name=l77 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} -20 580 0 0 {name=l78 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} 20 610 0 0 {name=l79 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 20 580 0 0 {name=l80 sig_type=std_logic lab=b3_s}
+T {same as the top device} 40 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -160 580 0 0 {name=RG3_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -160 550 0 0 {name=l83 sig_type=std_logic lab=gn_s}
+C {lab_pin.sym} -160 610 0 0 {name=l84 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} -180 580 0 0 {name=l85 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} -145 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 160 580 0 0 {name=RB3_s
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 160 550 0 0 {name=l88 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 160 610 0 0 {name=l89 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 140 580 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 175 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 580 0 0 {name=RDS3_s
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 550 0 0 {name=l93 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 320 610 0 0 {name=l94 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 300 580 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 335 615 0 0 0.2 0.2 {}
+C {capa.sym} 480 580 0 0 {name=CPW3_s
+m=1
+value=42f}
+C {lab_pin.sym} 480 550 0 0 {name=l98 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 480 610 0 0 {name=l99 sig_type=std_logic lab=dnw_s}
+T {estimate, p-well to deep n-well, 347 um2 island} 495 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -320 60 0 0 {name=RGCM_s
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -320 30 0 0 {name=l102 sig_type=std_logic lab=GS}
+C {lab_pin.sym} -320 90 0 0 {name=l103 sig_type=std_logic lab=gn_s}
+C {lab_pin.sym} -340 60 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {RGCM 20k, sets the gate RC with RG} -305 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -320 320 0 0 {name=RDNW_s
+W=0.35
+L=101.76
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -320 290 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -320 350 0 0 {name=l108 sig_type=std_logic lab=dnw_s}
+C {lab_pin.sym} -340 320 0 0 {name=l109 sig_type=std_logic lab=VSS}
+T {deep n-well tie 100k, floats the well at RF} -305 355 0 0 0.2 0.2 {}
+C {capa.sym} -320 580 0 0 {name=CDNW_s
+m=1
+value=200f}
+C {lab_pin.sym} -320 550 0 0 {name=l112 sig_type=std_logic lab=dnw_s}
+C {lab_pin.sym} -320 610 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {estimate, deep n-well to substrate, 1667 um2} -305 615 0 0 0.2 0.2 {}
+T {shunt stack} 1100 -120 0 0 0.4 0.4 {}
+T {W=200, about 10 ohm a stack when on, for isolation} 1100 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=M1_h
+L=0.15
+W=200
+nf=20
+mult=1
+ad=29.000
+pd=205.800
+as=31.900
+ps=226.380
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 0 0 {name=l118 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1180 60 0 0 {name=l119 sig_type=std_logic lab=g1_h}
+C {lab_pin.sym} 1220 90 0 0 {name=l120 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1220 60 0 0 {name=l121 sig_type=std_logic lab=b1_h}
+T {W/nf from the Ron and off-capacitance budget} 1240 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 60 0 0 {name=RG1_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1040 30 0 0 {name=l124 sig_type=std_logic lab=gn_h}
+C {lab_pin.sym} 1040 90 0 0 {name=l125 sig_type=std_logic lab=g1_h}
+C {lab_pin.sym} 1020 60 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} 1055 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 60 0 0 {name=RB1_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1360 30 0 0 {name=l129 sig_type=std_logic lab=BH}
+C {lab_pin.sym} 1360 90 0 0 {name=l130 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} 1340 60 0 0 {name=l131 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 1375 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 60 0 0 {name=RDS1_h
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1520 30 0 0 {name=l134 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1520 90 0 0 {name=l135 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1500 60 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 1535 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 60 0 0 {name=CC1_h
+model=cap_mim_m3_1
+W=6.12
+L=6.12
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 1840 30 0 0 {name=l139 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1840 90 0 0 {name=l140 sig_type=std_logic lab=n1_h}
+T {1.5 times the device off capacitance, evens the off voltage along the stack} 1855 95 0 0 0.2 0.2 {}
+C {capa.sym} 1680 60 0 0 {name=CPW1_h
+m=1
+value=29f}
+C {lab_pin.sym} 1680 30 0 0 {name=l143 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} 1680 90 0 0 {name=l144 sig_type=std_logic lab=dnw_h}
+T {estimate, p-well to deep n-well, 238 um2 island} 1695 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M2_h
+L=0.15
+W=200
+nf=20
+mult=1
+ad=29.000
+pd=205.800
+as=31.900
+ps=226.380
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 290 0 0 {name=l147 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1180 320 0 0 {name=l148 sig_type=std_logic lab=g2_h}
+C {lab_pin.sym} 1220 350 0 0 {name=l149 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 1220 320 0 0 {name=l150 sig_type=std_logic lab=b2_h}
+T {same as the top device} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=RG2_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1040 290 0 0 {name=l153 sig_type=std_logic lab=gn_h}
+C {lab_pin.sym} 1040 350 0 0 {name=l154 sig_type=std_logic lab=g2_h}
+C {lab_pin.sym} 1020 320 0 0 {name=l155 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} 1055 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 320 0 0 {name=RB2_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1360 290 0 0 {name=l158 sig_type=std_logic lab=BH}
+C {lab_pin.sym} 1360 350 0 0 {name=l159 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 1340 320 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 1375 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 320 0 0 {name=RDS2_h
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1520 290 0 0 {name=l163 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1520 350 0 0 {name=l164 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 1500 320 0 0 {name=l165 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 1535 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 320 0 0 {name=CC2_h
+model=cap_mim_m3_1
+W=4.18
+L=4.18
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 1840 290 0 0 {name=l168 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1840 350 0 0 {name=l169 sig_type=std_logic lab=n2_h}
+T {0.7 times the device off capacitance, evens the off voltage along the stack} 1855 355 0 0 0.2 0.2 {}
+C {capa.sym} 1680 320 0 0 {name=CPW2_h
+m=1
+value=29f}
+C {lab_pin.sym} 1680 290 0 0 {name=l172 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 1680 350 0 0 {name=l173 sig_type=std_logic lab=dnw_h}
+T {estimate, p-well to deep n-well, 238 um2 island} 1695 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=M3_h
+L=0.15
+W=200
+nf=20
+mult=1
+ad=29.000
+pd=205.800
+as=31.900
+ps=226.380
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 550 0 0 {name=l176 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 1180 580 0 0 {name=l177 sig_type=std_logic lab=g3_h}
+C {lab_pin.sym} 1220 610 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 580 0 0 {name=l179 sig_type=std_logic lab=b3_h}
+T {same as the top device} 1240 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 580 0 0 {name=RG3_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1040 550 0 0 {name=l182 sig_type=std_logic lab=gn_h}
+C {lab_pin.sym} 1040 610 0 0 {name=l183 sig_type=std_logic lab=g3_h}
+C {lab_pin.sym} 1020 580 0 0 {name=l184 sig_type=std_logic lab=VSS}
+T {RG 50k, above 100/(2 pi f Cg)} 1055 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 580 0 0 {name=RB3_h
+W=0.35
+L=50.39
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1360 550 0 0 {name=l187 sig_type=std_logic lab=BH}
+C {lab_pin.sym} 1360 610 0 0 {name=l188 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 1340 580 0 0 {name=l189 sig_type=std_logic lab=VSS}
+T {RB 50k, above 100/(2 pi f Cbody)} 1375 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 580 0 0 {name=RDS3_h
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1520 550 0 0 {name=l192 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 1520 610 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 580 0 0 {name=l194 sig_type=std_logic lab=VSS}
+T {RDS 20k, holds the inner nodes at DC} 1535 615 0 0 0.2 0.2 {}
+C {capa.sym} 1680 580 0 0 {name=CPW3_h
+m=1
+value=29f}
+C {lab_pin.sym} 1680 550 0 0 {name=l197 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 1680 610 0 0 {name=l198 sig_type=std_logic lab=dnw_h}
+T {estimate, p-well to deep n-well, 238 um2 island} 1695 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 60 0 0 {name=RGCM_h
+W=0.35
+L=19.56
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 880 30 0 0 {name=l201 sig_type=std_logic lab=GH}
+C {lab_pin.sym} 880 90 0 0 {name=l202 sig_type=std_logic lab=gn_h}
+C {lab_pin.sym} 860 60 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {RGCM 20k, sets the gate RC with RG} 895 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 320 0 0 {name=RDNW_h
+W=0.35
+L=101.76
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 880 290 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 350 0 0 {name=l207 sig_type=std_logic lab=dnw_h}
+C {lab_pin.sym} 860 320 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {deep n-well tie 100k, floats the well at RF} 895 355 0 0 0.2 0.2 {}
+C {capa.sym} 880 580 0 0 {name=CDNW_h
+m=1
+value=137f}
+C {lab_pin.sym} 880 550 0 0 {name=l211 sig_type=std_logic lab=dnw_h}
+C {lab_pin.sym} 880 610 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {estimate, deep n-well to substrate, 1142 um2} 895 615 0 0 0.2 0.2 {}
