@@ -3,8 +3,16 @@ semita-switch function, every mode through the gate-level decoder
 .include $ROOT/build/decoder/decoder_gates.spice
 
 * reservoir start at the settled pump rail of this supply
-* Values wait for the pump bench figures and are placeholders until then.
-.param vneg_start = {vdd < 1.7 ? -1.55 : -1.65}
+* The pump bench settles at -1.57 (ss_cold), -1.50 (ss_hot), -1.63 (tt), -1.73 (ff_cold) and
+* -1.57 V (ff_hot) with its 0.2 uA load. A deck sees the supply but not the temperature, so
+* each supply takes its most negative value less 10 mV, the rail that is hardest on the
+* shifter latches.
+.param vneg_start = {vdd < 1.7 ? -1.58 : (vdd < 1.9 ? -1.64 : -1.74)}
+
+* tighter truncation error for the gate-level flops
+* With the default trtol a clock edge that falls inside one coarse step can clock the
+* synchroniser twice (seen at ff, 85 C), so every mode is reached a clock early or not at all.
+.option trtol=1
 
 * probe level and timing
 .param probe_emf = 0.2
@@ -87,90 +95,23 @@ rrx RX 0 50
 set num_threads=1
 save v(ANT) v(TX) v(RX) v(tx_source) v(ant_source) v(VNEG)
 
+* list the modes, each with its TX probe burst and then its ANT probe burst
+set modes = ( TERM TX RX ISO )
 let first = 1u
 let cycle = 3u
 let burst = 200n
+let tx_probe = first + cycle*vector(4) + 2u
+let ant_probe = tx_probe + burst + 40n
+compose want_tx values 0 1 0 0
+compose want_rx values 0 0 1 0
+compose want_term values 1 0 0 0
+let probe = 245e6
+
 let stop = first + 4*cycle
 tran 0.1n $&stop 0 2n
-
-* project each node onto the probe phase over whole bursts
-* A node's phasor is a + jb for the wave a sin(wt) + b cos(wt).
-let w = 2*pi*245e6
-let sin_ant = v(ANT)*sin(w*time)
-let cos_ant = v(ANT)*cos(w*time)
-let sin_tx = v(TX)*sin(w*time)
-let cos_tx = v(TX)*cos(w*time)
-let sin_rx = v(RX)*sin(w*time)
-let cos_rx = v(RX)*cos(w*time)
-let sin_tx_source = v(tx_source)*sin(w*time)
-let cos_tx_source = v(tx_source)*cos(w*time)
-let sin_ant_source = v(ant_source)*sin(w*time)
-let cos_ant_source = v(ant_source)*cos(w*time)
-
-let on_gain = 0.7
-let off_gain = 0.1
-let term_limit = 200
-let modes_ok = 0
-let mode = 0
-foreach name TERM TX RX ISO
-  let start = first + mode*cycle + 2u
-  let middle = start + burst
-  let second = middle + 40n
-  let finish = second + burst
-
-  * TX probe: TX to ANT, and TX to RX for reading
-  meas tran src_a integ sin_tx_source from=$&start to=$&middle
-  meas tran src_b integ cos_tx_source from=$&start to=$&middle
-  meas tran ant_a integ sin_ant from=$&start to=$&middle
-  meas tran ant_b integ cos_ant from=$&start to=$&middle
-  meas tran rx_a integ sin_rx from=$&start to=$&middle
-  meas tran rx_b integ cos_rx from=$&start to=$&middle
-  let available = sqrt(src_a^2 + src_b^2)/2
-  let tx_ant = sqrt(ant_a^2 + ant_b^2)/available
-  let tx_rx = sqrt(rx_a^2 + rx_b^2)/available
-
-  * ANT probe: ANT to RX, and the load on ANT besides the two ports
-  meas tran src_a integ sin_ant_source from=$&second to=$&finish
-  meas tran src_b integ cos_ant_source from=$&second to=$&finish
-  meas tran ant_a integ sin_ant from=$&second to=$&finish
-  meas tran ant_b integ cos_ant from=$&second to=$&finish
-  meas tran tx_a integ sin_tx from=$&second to=$&finish
-  meas tran tx_b integ cos_tx from=$&second to=$&finish
-  meas tran rx_a integ sin_rx from=$&second to=$&finish
-  meas tran rx_b integ cos_rx from=$&second to=$&finish
-  let available = sqrt(src_a^2 + src_b^2)/2
-  let ant_rx = sqrt(rx_a^2 + rx_b^2)/available
-
-  * current into ANT less the currents out of the TX and RX ports
-  * What is left flows into the termination and the off stacks, so it reads near 50 ohm
-  * only while the termination is on. The common factor 2/burst of the integrals cancels.
-  let rest_a = (src_a - ant_a - tx_a - rx_a)/50
-  let rest_b = (src_b - ant_b - tx_b - rx_b)/50
-  let term_ohm = sqrt(ant_a^2 + ant_b^2)/sqrt(rest_a^2 + rest_b^2)
-
-  * expected paths of the mode
-  let want_tx = mode eq 1
-  let want_rx = mode eq 2
-  let want_term = mode eq 0
-  let tx_right = want_tx ? tx_ant gt on_gain : tx_ant lt off_gain
-  let rx_right = want_rx ? ant_rx gt on_gain : ant_rx lt off_gain
-  let term_right = want_term ? term_ohm lt term_limit : term_ohm gt term_limit
-  let right = tx_right & rx_right & term_right
-  let modes_ok = modes_ok + right
-
-  let tx_ant_db = db(tx_ant)
-  let ant_rx_db = db(ant_rx)
-  let tx_rx_db = db(tx_rx)
-  echo "mode $name, paths right: $&right"
-  echo "tx_ant_db = $&tx_ant_db"
-  echo "ant_rx_db = $&ant_rx_db"
-  echo "tx_rx_db = $&tx_rx_db"
-  echo "term_ohm = $&term_ohm"
-  let mode = mode + 1
-end
-
 let vneg_end = v(VNEG)[length(time) - 1]
 echo "vneg_end_v = $&vneg_end"
-echo "modes_ok = $&modes_ok"
+
+.include $ROOT/benches/probe.ctl
 .endc
 .end

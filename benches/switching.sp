@@ -3,8 +3,11 @@ semita-switch switching time, decoder RTL through d_cosim
 .include $ROOT/spice/decoder_cosim.spice
 
 * reservoir start at the settled pump rail of this supply
-* Values wait for the pump bench figures and are placeholders until then.
-.param vneg_start = {vdd < 1.7 ? -1.55 : -1.65}
+* The pump bench settles at -1.57 (ss_cold), -1.50 (ss_hot), -1.63 (tt), -1.73 (ff_cold) and
+* -1.57 V (ff_hot) with its 0.2 uA load. A deck sees the supply but not the temperature, so
+* each supply takes its most negative value less 10 mV, the rail that is hardest on the
+* shifter latches.
+.param vneg_start = {vdd < 1.7 ? -1.58 : (vdd < 1.9 ? -1.64 : -1.74)}
 
 * carrier at 0 dBm available, gated around each make edge
 .param carrier_emf = 0.632
@@ -77,16 +80,19 @@ vgate_ant gate_ant 0 pwl(0 0
 btx_carrier tx_source 0 v = {carrier_emf} * v(gate_tx) * sin(2*pi*{carrier_freq}*time)
 bant_carrier ant_source 0 v = {carrier_emf} * v(gate_ant) * sin(2*pi*{carrier_freq}*time)
 
-* hold the time step near a tenth of a carrier period while the carrier runs
+* hold the time step near 25 ps while the carrier runs
 * The breakpoints of these idle pulse trains do it, and the step grows again between bursts.
-.param quarter = {1/(6*carrier_freq)}
-.param pulses = {floor((lead+hold+2*ramp)*2*carrier_freq)+1}
+.param quarter = {1/(4*carrier_freq)}
+.param pulses = {floor((lead+hold+2*ramp)/(4*quarter))+1}
 vstep10 step10 0 pulse(0 1 {edge(10)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 vstep20 step20 0 pulse(0 1 {edge(20)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 vstep30 step30 0 pulse(0 1 {edge(30)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 vstep50 step50 0 pulse(0 1 {edge(50)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 vstep70 step70 0 pulse(0 1 {edge(70)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 vstep90 step90 0 pulse(0 1 {edge(90)-lead-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
+
+* solve with KLU
+.option klu
 
 * 50 ohm ports
 rtx tx_source TX 50
@@ -97,77 +103,27 @@ rrx RX 0 50
 set num_threads=1
 save v(ANT) v(RX) v(VNEG)
 
+* list the transitions into TX or RX, each with its MODE edge, make edge and measured port
+* MODE edges come 5 ns after their clock edge, except at TX to RX (edge 16), which is timed
+* from its first bit, 1 ns before the clock edge.
+set transitions = ( TERM-TX TX-RX RX-TX ISO-TX TERM-RX ISO-RX )
+compose mode_edge values 6 16 26 46 66 86
+let mode_offset = 0*vector(6) + 5n
+let mode_offset[1] = -1n
+let mode_time = 125.5n + mode_edge*250n + mode_offset
+let make_time = 125.5n + (mode_edge + 4)*250n
+compose into_rx values 0 1 0 0 1 1
+let lead = 100n
+let hold = 600n
+
 * carrier period in sixteen output steps
-let period = 1/2.45e9
-let step = period/16
+let carrier = 2.45e9
+let step = 1/(16*carrier)
 let stop = 125.5n + 90*250n + 600n + 50n
 tran $&step $&stop 0 2n
 let vneg_end = v(VNEG)[length(time) - 1]
 echo "vneg_end_v = $&vneg_end"
 
-* resample on the output step and take running sums of the I and Q products
-linearize v(ANT) v(RX)
-let w = 2*pi*2.45e9
-let count = length(time)
-let index = vector(count)
-let sum_ant_i = avg(v(ANT)*sin(w*time))*(index + 1)
-let sum_ant_q = avg(v(ANT)*cos(w*time))*(index + 1)
-let sum_rx_i = avg(v(RX)*sin(w*time))*(index + 1)
-let sum_rx_q = avg(v(RX)*cos(w*time))*(index + 1)
-
-* envelope over one carrier period, placed at the period's centre
-let last = count - 1
-let upper = count - 17
-let env_time = time[8, last - 8]
-let env_ant = sqrt((sum_ant_i[16, last] - sum_ant_i[0, upper])^2 + (sum_ant_q[16, last] - sum_ant_q[0, upper])^2)/8
-let env_rx = sqrt((sum_rx_i[16, last] - sum_rx_i[0, upper])^2 + (sum_rx_q[16, last] - sum_rx_q[0, upper])^2)/8
-
-* one transition into TX or RX a pass: MODE edge, make edge, measured port
-compose mode_edge values 6 16 26 46 66 86
-let mode_offset = 0*vector(6) + 5n
-let mode_offset[1] = -1n
-compose into_rx values 0 1 0 0 1 1
-let pass = 0
-let worst = 0
-foreach name TERM-TX TX-RX RX-TX ISO-TX TERM-RX ISO-RX
-  let t_mode = 125.5n + mode_edge[pass]*250n + mode_offset[pass]
-  let t_make = 125.5n + (mode_edge[pass] + 4)*250n
-  let t_from = t_make - 100n
-  let t_end = t_make + 600n
-  if into_rx[pass]
-    let env = env_rx
-  else
-    let env = env_ant
-  end
-
-  * final envelope over the last 50 ns, and its drift over the 100 ns before
-  let in_tail = (env_time ge t_end - 50n) & (env_time le t_end)
-  let in_early = (env_time ge t_end - 150n) & (env_time le t_end - 100n)
-  let final = mean(env*in_tail)/mean(in_tail)
-  let early = mean(env*in_early)/mean(in_early)
-  let drift = abs(final - early)/final
-  if drift gt 0.02
-    echo "error: $name envelope still moving by $&drift at the end of its carrier burst"
-  end
-
-  * last point below 90% of the final envelope, so that ringing cannot end the count early
-  let window = (env_time ge t_from) & (env_time le t_end)
-  let below = window & (env lt 0.9*final)
-  let t_below = vecmax(below*env_time)
-  if t_below lt t_from
-    echo "error: $name envelope already at 90% before its make edge"
-  end
-  let t90 = t_below + step
-  let t_switch = (t90 - t_mode)/1u
-  let lead_in = (env_time ge t_from) & (env_time le t_from + 20n)
-  let start_ratio = mean(env*lead_in)/mean(lead_in)/final
-  echo "transition $name: final envelope $&final V, envelope before make $&start_ratio of final"
-  echo "t_switch_us = $&t_switch"
-  if t_switch gt worst
-    let worst = t_switch
-  end
-  let pass = pass + 1
-end
-echo "worst switching time $&worst us"
+.include $ROOT/benches/envelope.ctl
 .endc
 .end

@@ -10,7 +10,7 @@ T {Each p-well follows the lower of its top plate and VNEG, each n-well the high
 T {so no drain junction forward-biases while VNEG is still near 0 V.} 0 -180 0 0 0.3 0.3 {}
 T {The NOR latch takes its feedback before the drivers to keep the gap short, because in the gap} 0 -150 0 0 0.3 0.3 {}
 T {both top plates are pulled toward VSS through the precharge switches.} 0 -120 0 0 0.3 0.3 {}
-T {The clamp follows the NMOS threshold. An ss part at 1.98 V and -20 C leaves it nearly off.} 0 -90 0 0 0.3 0.3 {}
+T {The clamp follows the NMOS threshold. An ss part at 1.98 V and -20 C barely turns it on and settles near -1.81 V.} 0 -90 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VNEG}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VDD}

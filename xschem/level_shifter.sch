@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Level shifter} 0 -300 0 0 0.6 0.6 {}
-T {Every NMOS sits in its own p-well at VNEG inside deep n-well tied to VDD.} 0 -240 0 0 0.3 0.3 {}
-T {MPB has its n-well at VSS, so B can reach VSS with only -VNEG of gate drive.} 0 -210 0 0 0.3 0.3 {}
+T {The latch and output NMOS sit in p-wells at VNEG inside deep n-well tied to VDD.} 0 -240 0 0 0.3 0.3 {}
+T {MPB has its n-well at VSS to let B reach VSS with only -VNEG of gate drive.} 0 -210 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=EN}
 C {opin.sym} -400 40 0 0 {name=p2 lab=G}
 C {opin.sym} -400 80 0 0 {name=p3 lab=B}

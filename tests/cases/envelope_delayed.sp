@@ -1,0 +1,33 @@
+envelope test, a late rise into RX and into TX
+.param carrier = 2.45e9
+.param delay = 250n
+.param tau = 30n
+
+* carrier gate around a make edge, and an envelope rising from delay after it
+.func burst(make) {u(time - make + 110n)*u(make + 610n - time)}
+.func rise(make) {1 - exp(-max(time - make - delay, 0)/tau)}
+
+* make edges at 1.1 us (RX measured) and 2.6 us (ANT measured)
+bant ANT 0 v = 0.3*(burst(1.1u) + burst(2.6u)*rise(2.6u))*sin(2*pi*carrier*time)
+brx RX 0 v = (0.3*burst(1.1u)*rise(1.1u) + 5m*burst(2.6u))*sin(2*pi*carrier*time)
+rant ANT 0 50
+rrx RX 0 50
+
+.control
+set num_threads=1
+save v(ANT) v(RX)
+
+* transitions, MODE edge 1 us before each make edge
+set transitions = ( ISO-RX ISO-TX )
+compose mode_time values 100n 1.6u
+compose make_time values 1.1u 2.6u
+compose into_rx values 1 0
+let lead = 100n
+let hold = 600n
+
+let carrier = 2.45e9
+let step = 1/(16*carrier)
+tran $&step 3.25u 0 $&step
+.include $ROOT/benches/envelope.ctl
+.endc
+.end
