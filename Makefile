@@ -6,7 +6,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := tx_arm rx_arm term_arm level_shifter charge_pump
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DECODER := build/decoder/decoder_gates.spice build/decoder/decoder.vvp
 BENCHES := rf_small harmonics stress trim pump idd function switching
 
 .PHONY: all build netlists decoder tt test check trim clean
@@ -22,11 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# synthesise the decoder, write its gates and build its d_cosim model
-decoder: $(DECODER)
+# synthesise the decoder and write its gates as SPICE with the kit CDL as masters
+decoder: build/decoder/decoder_gates.spice build/decoder/decoder.vvp
 
-$(DECODER) &: rtl/decoder.sv scripts/build_decoder.sh scripts/synth_decoder.tcl scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
-	scripts/build_decoder.sh
+build/decoder/decoder_gates.spice: rtl/decoder.sv scripts/build_decoder.sh scripts/synth_decoder.tcl scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
+	scripts/build_decoder.sh gates
+
+# compile the decoder RTL for d_cosim
+build/decoder/decoder.vvp: rtl/decoder.sv scripts/build_decoder.sh
+	scripts/build_decoder.sh cosim
 
 # run the main benches at the typical corner
 tt: build

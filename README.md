@@ -59,6 +59,7 @@ make          # netlist the leaves, build the decoder, run every bench at tt
 make check    # run the tests, then signoff run on each configuration in signoff/
 ```
 
+`make test` runs the tests of the trim reading and of the benches' measurement code on their own.
 `make trim` runs the production trim over the five corners and 20 mismatch samples at each and
 records every result in `doc/trim_record.csv`.
 
