@@ -24,8 +24,8 @@ shortest simulation that shows each one.
      - The switching bench runs the decoder RTL through d_cosim and gates its
        carrier around each make edge. The function bench checks paths with
        245 MHz probes. Both use KLU.
-     - CPU table in the README, measured at tt. The whole signoff run took
-       16 minutes on eight cores. Closed.
+     - CPU table in the README, measured at tt. The spec check of the whole
+       signoff run took 13 minutes in CI on eight cores. Closed.
    * - R2
      - The first 4-bit bank stepped by up to 1.75 ohm at the res-low corner,
        and ss_hot reached 54.2 ohm after trim.

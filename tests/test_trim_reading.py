@@ -17,7 +17,7 @@ def case(name):
 class KnownReading(unittest.TestCase):
     def test_resistance_and_code(self):
         print("trim reading: known log, 200 uA into 58 ohm less 0.6 ohm a code")
-        current, readings, return_loss = trim_reading.parse_log(case("trim_known.log"))
+        current, readings, return_loss = trim_reading.parse_log(case("trim_known.txt"))
         values = trim_reading.resistances(readings, current, 1.8, 27, range(16))
         self.assertAlmostEqual(values[0], 58.0, places=6)
         self.assertAlmostEqual(values[14], 49.6, places=6)
@@ -51,14 +51,14 @@ class ClosestCode(unittest.TestCase):
 class BadReadings(unittest.TestCase):
     def test_missing_reading(self):
         print("trim reading: a missing code must fail")
-        current, readings, _ = trim_reading.parse_log(case("trim_missing.log"))
+        current, readings, _ = trim_reading.parse_log(case("trim_missing.txt"))
         with self.assertRaisesRegex(trim_reading.TrimReadingError, "missing reading .* code=5"):
             trim_reading.resistances(readings, current, 1.8, 27, range(16))
 
     def test_garbled_reading(self):
         print("trim reading: a garbled voltage must fail")
         with self.assertRaisesRegex(trim_reading.TrimReadingError, "garbled voltage '9.9e-0x'"):
-            trim_reading.parse_log(case("trim_garbled.log"))
+            trim_reading.parse_log(case("trim_garbled.txt"))
 
     def test_no_current(self):
         print("trim reading: output without the forced current must fail")

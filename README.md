@@ -121,7 +121,8 @@ The switching bench gates its carrier on from 100 ns before each make edge until
 settled, and runs the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
 hundred devices. The function and switching benches start the reservoir at the settled rail of the
 pump bench for their supply, because a latch that flips at a weaker rail could stick at the real
-one. The whole `signoff run` took 16 minutes on eight cores (97 CPU minutes).
+one. In CI on eight cores, the spec check of `signoff run` takes about 13 minutes, and the whole of
+`.ci/run` about 18 minutes.
 
 ## Layout of the repository
 
