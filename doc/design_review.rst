@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by readers who had only the
 specification and the plan. Each finding below was worked through a concrete
 case. The table gives the fix and the test or run that now covers it. A
-second reading of the plan added findings C1 to C4, which were checked by the
-shortest simulation that shows each one.
+second reading of the plan added findings C1 to C4. C1 to C3 were checked by
+the shortest simulation that shows each one, and C4 by reading the ports and
+the decoder.
 
 .. list-table::
    :header-rows: 1
