@@ -21,9 +21,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# synthesise the decoder and write its gates as SPICE with the kit CDL as masters
+# build both forms of the decoder
 decoder: build/decoder/decoder_gates.spice build/decoder/decoder.vvp
 
+# synthesise the decoder and write its gates as SPICE with the kit CDL as masters
 build/decoder/decoder_gates.spice: rtl/decoder.sv scripts/build_decoder.sh scripts/synth_decoder.tcl scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
 	scripts/build_decoder.sh gates
 
