@@ -1,6 +1,8 @@
 semita-switch off-device stress, TX mode into 3:1
 .include $ROOT/spice/semita_core.spice
-.param vneg=-1.75
+
+* deepest instantaneous rail that the rail rows allow
+.param vneg=-1.65
 
 * supplies and rail
 vdd VDD 0 {vdd}

@@ -76,13 +76,13 @@ C {lab_pin.sym} 300 60 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=CC1_s
 model=cap_mim_m3_1
-W=13.42
-L=13.42
+W=14.70
+L=14.70
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l42 sig_type=std_logic lab=ANT}
 C {lab_pin.sym} 640 90 0 0 {name=l43 sig_type=std_logic lab=n1_s}
-T {1.5 times the device off capacitance, evens the off voltage along the stack} 655 95 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 655 95 0 0 0.2 0.2 {}
 C {capa.sym} 480 60 0 0 {name=CPW1_s
 m=1
 value=112f}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 300 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 320 0 0 {name=CC2_s
 model=cap_mim_m3_1
-W=9.17
-L=9.17
+W=7.59
+L=7.59
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l71 sig_type=std_logic lab=n1_s}
 C {lab_pin.sym} 640 350 0 0 {name=l72 sig_type=std_logic lab=n2_s}
-T {0.7 times the device off capacitance, evens the off voltage along the stack} 655 355 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 655 355 0 0 0.2 0.2 {}
 C {capa.sym} 480 320 0 0 {name=CPW2_s
 m=1
 value=112f}
@@ -709,3 +709,54 @@ C {lab_pin.sym} 4140 530 0 0 {name=l281 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 4180 560 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 530 0 0 {name=l283 sig_type=std_logic lab=VSS}
 T {about 0.6% of the unit cell} 4200 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CBD1_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 30 0 0 {name=l285 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 800 90 0 0 {name=l286 sig_type=std_logic lab=ANT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 60 0 0 {name=CBS1_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 30 0 0 {name=l287 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 960 90 0 0 {name=l288 sig_type=std_logic lab=n1_s}
+T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=CBD2_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 290 0 0 {name=l289 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 800 350 0 0 {name=l290 sig_type=std_logic lab=n1_s}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 320 0 0 {name=CBS2_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 290 0 0 {name=l291 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 960 350 0 0 {name=l292 sig_type=std_logic lab=n2_s}
+T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 580 0 0 {name=CBD3_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 550 0 0 {name=l293 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 800 610 0 0 {name=l294 sig_type=std_logic lab=n2_s}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 580 0 0 {name=CBS3_s
+model=cap_mim_m3_1
+W=19.60
+L=19.60
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 550 0 0 {name=l295 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 960 610 0 0 {name=l296 sig_type=std_logic lab=TN}
+T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 615 0 0 0.2 0.2 {}

@@ -74,13 +74,13 @@ C {lab_pin.sym} 300 60 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=CC1_s
 model=cap_mim_m3_1
-W=9.49
-L=9.49
+W=10.39
+L=10.39
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l40 sig_type=std_logic lab=ANT}
 C {lab_pin.sym} 640 90 0 0 {name=l41 sig_type=std_logic lab=n1_s}
-T {1.5 times the device off capacitance, evens the off voltage along the stack} 655 95 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 655 95 0 0 0.2 0.2 {}
 C {capa.sym} 480 60 0 0 {name=CPW1_s
 m=1
 value=59f}
@@ -139,13 +139,13 @@ C {lab_pin.sym} 300 320 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 320 0 0 {name=CC2_s
 model=cap_mim_m3_1
-W=6.48
-L=6.48
+W=5.37
+L=5.37
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l69 sig_type=std_logic lab=n1_s}
 C {lab_pin.sym} 640 350 0 0 {name=l70 sig_type=std_logic lab=n2_s}
-T {0.7 times the device off capacitance, evens the off voltage along the stack} 655 355 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 655 355 0 0 0.2 0.2 {}
 C {capa.sym} 480 320 0 0 {name=CPW2_s
 m=1
 value=59f}
@@ -288,13 +288,13 @@ C {lab_pin.sym} 1500 60 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 1535 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 60 0 0 {name=CC1_h
 model=cap_mim_m3_1
-W=6.71
-L=6.71
+W=7.35
+L=7.35
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l139 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1840 90 0 0 {name=l140 sig_type=std_logic lab=n1_h}
-T {1.5 times the device off capacitance, evens the off voltage along the stack} 1855 95 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 1855 95 0 0 0.2 0.2 {}
 C {capa.sym} 1680 60 0 0 {name=CPW1_h
 m=1
 value=33f}
@@ -353,13 +353,13 @@ C {lab_pin.sym} 1500 320 0 0 {name=l165 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 1535 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 320 0 0 {name=CC2_h
 model=cap_mim_m3_1
-W=4.58
-L=4.58
+W=3.79
+L=3.79
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1840 290 0 0 {name=l168 sig_type=std_logic lab=n1_h}
 C {lab_pin.sym} 1840 350 0 0 {name=l169 sig_type=std_logic lab=n2_h}
-T {0.7 times the device off capacitance, evens the off voltage along the stack} 1855 355 0 0 0.2 0.2 {}
+T {evens the off voltage along the stack with the bootstrap caps} 1855 355 0 0 0.2 0.2 {}
 C {capa.sym} 1680 320 0 0 {name=CPW2_h
 m=1
 value=33f}
@@ -448,3 +448,105 @@ value=158f}
 C {lab_pin.sym} 880 550 0 0 {name=l211 sig_type=std_logic lab=dnw_h}
 C {lab_pin.sym} 880 610 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {estimate, deep n-well to substrate, 1317 um2} 895 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CBD1_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 30 0 0 {name=l214 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 800 90 0 0 {name=l215 sig_type=std_logic lab=ANT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 60 0 0 {name=CBS1_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 30 0 0 {name=l216 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 960 90 0 0 {name=l217 sig_type=std_logic lab=n1_s}
+T {body bootstrap, 384 fF a side, the body follows the RF like the gate} 815 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=CBD2_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 290 0 0 {name=l218 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 800 350 0 0 {name=l219 sig_type=std_logic lab=n1_s}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 320 0 0 {name=CBS2_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 290 0 0 {name=l220 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 960 350 0 0 {name=l221 sig_type=std_logic lab=n2_s}
+T {body bootstrap, 384 fF a side, the body follows the RF like the gate} 815 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 580 0 0 {name=CBD3_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 800 550 0 0 {name=l222 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 800 610 0 0 {name=l223 sig_type=std_logic lab=n2_s}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 580 0 0 {name=CBS3_s
+model=cap_mim_m3_1
+W=13.86
+L=13.86
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 960 550 0 0 {name=l224 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 960 610 0 0 {name=l225 sig_type=std_logic lab=TX}
+T {body bootstrap, 384 fF a side, the body follows the RF like the gate} 815 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 60 0 0 {name=CBD1_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2000 30 0 0 {name=l226 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} 2000 90 0 0 {name=l227 sig_type=std_logic lab=TX}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 60 0 0 {name=CBS1_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2160 30 0 0 {name=l228 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} 2160 90 0 0 {name=l229 sig_type=std_logic lab=n1_h}
+T {body bootstrap, 192 fF a side, the body follows the RF like the gate} 2015 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 320 0 0 {name=CBD2_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2000 290 0 0 {name=l230 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 2000 350 0 0 {name=l231 sig_type=std_logic lab=n1_h}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 320 0 0 {name=CBS2_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2160 290 0 0 {name=l232 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 2160 350 0 0 {name=l233 sig_type=std_logic lab=n2_h}
+T {body bootstrap, 192 fF a side, the body follows the RF like the gate} 2015 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 580 0 0 {name=CBD3_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2000 550 0 0 {name=l234 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 2000 610 0 0 {name=l235 sig_type=std_logic lab=n2_h}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 580 0 0 {name=CBS3_h
+model=cap_mim_m3_1
+W=9.80
+L=9.80
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2160 550 0 0 {name=l236 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 2160 610 0 0 {name=l237 sig_type=std_logic lab=VSS}
+T {body bootstrap, 192 fF a side, the body follows the RF like the gate} 2015 615 0 0 0.2 0.2 {}
