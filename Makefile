@@ -49,5 +49,16 @@ check: build test
 trim: build
 	scripts/trim_sweep.sh
 
+# draw the transmit arm in Magic; the script writes only into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_arm.tcl
+	@test -s build/layout/tx_arm.gds
+
+# redraw the committed picture of the layout
+layout-png: layout
+	klayout -zz -rd gds=build/layout/tx_arm.gds -rd png=doc/tx_arm_layout.png -r scripts/layout_png.py
+
 clean:
 	rm -rf build

@@ -81,12 +81,6 @@ spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l40 sig_type=std_logic lab=ANT}
 C {lab_pin.sym} 640 90 0 0 {name=l41 sig_type=std_logic lab=n1_s}
 T {evens the off voltage along the stack with the bootstrap caps} 655 95 0 0 0.2 0.2 {}
-C {capa.sym} 480 60 0 0 {name=CPW1_s
-m=1
-value=59f}
-C {lab_pin.sym} 480 30 0 0 {name=l44 sig_type=std_logic lab=b1_s}
-C {lab_pin.sym} 480 90 0 0 {name=l45 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 493 um2 island} 495 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M2_s
 L=0.15
 W=480
@@ -146,12 +140,6 @@ spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l69 sig_type=std_logic lab=n1_s}
 C {lab_pin.sym} 640 350 0 0 {name=l70 sig_type=std_logic lab=n2_s}
 T {evens the off voltage along the stack with the bootstrap caps} 655 355 0 0 0.2 0.2 {}
-C {capa.sym} 480 320 0 0 {name=CPW2_s
-m=1
-value=59f}
-C {lab_pin.sym} 480 290 0 0 {name=l73 sig_type=std_logic lab=b2_s}
-C {lab_pin.sym} 480 350 0 0 {name=l74 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 493 um2 island} 495 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=M3_s
 L=0.15
 W=480
@@ -202,12 +190,6 @@ C {lab_pin.sym} 320 550 0 0 {name=l93 sig_type=std_logic lab=n2_s}
 C {lab_pin.sym} 320 610 0 0 {name=l94 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 300 580 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 615 0 0 0.2 0.2 {}
-C {capa.sym} 480 580 0 0 {name=CPW3_s
-m=1
-value=59f}
-C {lab_pin.sym} 480 550 0 0 {name=l98 sig_type=std_logic lab=b3_s}
-C {lab_pin.sym} 480 610 0 0 {name=l99 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 493 um2 island} 495 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -320 60 0 0 {name=RGCM_s
 W=0.35
 L=19.56
@@ -228,12 +210,6 @@ C {lab_pin.sym} -320 290 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -320 350 0 0 {name=l108 sig_type=std_logic lab=dnw_s}
 C {lab_pin.sym} -340 320 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {deep n-well tie 100k, floats the well at RF} -305 355 0 0 0.2 0.2 {}
-C {capa.sym} -320 580 0 0 {name=CDNW_s
-m=1
-value=284f}
-C {lab_pin.sym} -320 550 0 0 {name=l112 sig_type=std_logic lab=dnw_s}
-C {lab_pin.sym} -320 610 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {estimate, deep n-well to substrate, 2365 um2} -305 615 0 0 0.2 0.2 {}
 T {shunt stack} 1100 -120 0 0 0.4 0.4 {}
 T {W=240, off capacitance well under the TX node budget} 1100 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=M1_h
@@ -295,12 +271,6 @@ spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l139 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1840 90 0 0 {name=l140 sig_type=std_logic lab=n1_h}
 T {evens the off voltage along the stack with the bootstrap caps} 1855 95 0 0 0.2 0.2 {}
-C {capa.sym} 1680 60 0 0 {name=CPW1_h
-m=1
-value=33f}
-C {lab_pin.sym} 1680 30 0 0 {name=l143 sig_type=std_logic lab=b1_h}
-C {lab_pin.sym} 1680 90 0 0 {name=l144 sig_type=std_logic lab=dnw_h}
-T {estimate, p-well to deep n-well, 274 um2 island} 1695 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M2_h
 L=0.15
 W=240
@@ -360,12 +330,6 @@ spiceprefix=X}
 C {lab_pin.sym} 1840 290 0 0 {name=l168 sig_type=std_logic lab=n1_h}
 C {lab_pin.sym} 1840 350 0 0 {name=l169 sig_type=std_logic lab=n2_h}
 T {evens the off voltage along the stack with the bootstrap caps} 1855 355 0 0 0.2 0.2 {}
-C {capa.sym} 1680 320 0 0 {name=CPW2_h
-m=1
-value=33f}
-C {lab_pin.sym} 1680 290 0 0 {name=l172 sig_type=std_logic lab=b2_h}
-C {lab_pin.sym} 1680 350 0 0 {name=l173 sig_type=std_logic lab=dnw_h}
-T {estimate, p-well to deep n-well, 274 um2 island} 1695 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=M3_h
 L=0.15
 W=240
@@ -416,12 +380,6 @@ C {lab_pin.sym} 1520 550 0 0 {name=l192 sig_type=std_logic lab=n2_h}
 C {lab_pin.sym} 1520 610 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 580 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 1535 615 0 0 0.2 0.2 {}
-C {capa.sym} 1680 580 0 0 {name=CPW3_h
-m=1
-value=33f}
-C {lab_pin.sym} 1680 550 0 0 {name=l197 sig_type=std_logic lab=b3_h}
-C {lab_pin.sym} 1680 610 0 0 {name=l198 sig_type=std_logic lab=dnw_h}
-T {estimate, p-well to deep n-well, 274 um2 island} 1695 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 60 0 0 {name=RGCM_h
 W=0.35
 L=19.56
@@ -442,12 +400,6 @@ C {lab_pin.sym} 880 290 0 0 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 350 0 0 {name=l207 sig_type=std_logic lab=dnw_h}
 C {lab_pin.sym} 860 320 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {deep n-well tie 100k, floats the well at RF} 895 355 0 0 0.2 0.2 {}
-C {capa.sym} 880 580 0 0 {name=CDNW_h
-m=1
-value=158f}
-C {lab_pin.sym} 880 550 0 0 {name=l211 sig_type=std_logic lab=dnw_h}
-C {lab_pin.sym} 880 610 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {estimate, deep n-well to substrate, 1317 um2} 895 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CBD1_s
 model=cap_mim_m3_1
 W=13.86
