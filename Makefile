@@ -11,7 +11,7 @@ BENCHES := rf_small harmonics stress trim pump idd function switching
 .PHONY: all build netlists decoder tt test check trim clean
 all: build tt
 
-build: netlists decoder
+build: netlists decoder layout
 
 netlists: $(NETLISTS)
 
