@@ -76,8 +76,8 @@ C {lab_pin.sym} 300 60 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=CC1_s
 model=cap_mim_m3_1
-W=14.70
-L=14.70
+W=13.86
+L=13.86
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l42 sig_type=std_logic lab=ANT}
@@ -141,8 +141,8 @@ C {lab_pin.sym} 300 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 320 0 0 {name=CC2_s
 model=cap_mim_m3_1
-W=7.59
-L=7.59
+W=6.93
+L=6.93
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l71 sig_type=std_logic lab=n1_s}
@@ -711,52 +711,52 @@ C {lab_pin.sym} 4180 530 0 0 {name=l283 sig_type=std_logic lab=VSS}
 T {about 0.6% of the unit cell} 4200 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CBD1_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l285 sig_type=std_logic lab=b1_s}
 C {lab_pin.sym} 800 90 0 0 {name=l286 sig_type=std_logic lab=ANT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 60 0 0 {name=CBS1_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 960 30 0 0 {name=l287 sig_type=std_logic lab=b1_s}
 C {lab_pin.sym} 960 90 0 0 {name=l288 sig_type=std_logic lab=n1_s}
-T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 95 0 0 0.2 0.2 {}
+T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=CBD2_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 800 290 0 0 {name=l289 sig_type=std_logic lab=b2_s}
 C {lab_pin.sym} 800 350 0 0 {name=l290 sig_type=std_logic lab=n1_s}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 320 0 0 {name=CBS2_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 960 290 0 0 {name=l291 sig_type=std_logic lab=b2_s}
 C {lab_pin.sym} 960 350 0 0 {name=l292 sig_type=std_logic lab=n2_s}
-T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 355 0 0 0.2 0.2 {}
+T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 580 0 0 {name=CBD3_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 800 550 0 0 {name=l293 sig_type=std_logic lab=b3_s}
 C {lab_pin.sym} 800 610 0 0 {name=l294 sig_type=std_logic lab=n2_s}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 580 0 0 {name=CBS3_s
 model=cap_mim_m3_1
-W=19.60
-L=19.60
+W=15.49
+L=15.49
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 960 550 0 0 {name=l295 sig_type=std_logic lab=b3_s}
 C {lab_pin.sym} 960 610 0 0 {name=l296 sig_type=std_logic lab=TN}
-T {body bootstrap, 768 fF a side, the body follows the RF like the gate} 815 615 0 0 0.2 0.2 {}
+T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 615 0 0 0.2 0.2 {}
