@@ -90,7 +90,7 @@ set island_half_width 6.05
 set series_pitch 17.5
 set shunt_pitch 13.5
 set series_x 0.0
-set shunt_x [expr {$series_x + 2 * $series_pitch + 20.46}]
+set shunt_x [expr {$series_x + 2 * $series_pitch + 21.2}]
 
 # set the bank rows shared by both stacks
 set bank_top -32.4
@@ -314,7 +314,7 @@ proc draw_stack {tag x0 pitch fingers body_cap cc1_side cc2_side nodes gate_pin 
 draw_stack s $series_x $series_pitch 48 13.86 10.39 5.37 {ANT n1_s n2_s TX} {GS 3} {BS 4}
 
 # draw the shunt stack, TX to VSS
-draw_stack h $shunt_x $shunt_pitch 24 9.80 7.35 3.79 {TX n1_h n2_h VSS} {GH 5} {BH 6}
+draw_stack h $shunt_x $shunt_pitch 24 9.80 8.50 3.79 {TX n1_h n2_h VSS} {GH 5} {BH 6}
 
 set series_x3 [expr {$series_x + 2 * $series_pitch}]
 set shunt_x3 [expr {$shunt_x + 2 * $shunt_pitch}]

@@ -264,8 +264,8 @@ C {lab_pin.sym} 1500 60 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 1535 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 60 0 0 {name=CC1_h
 model=cap_mim_m3_1
-W=7.35
-L=7.35
+W=8.50
+L=8.50
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l139 sig_type=std_logic lab=TX}
