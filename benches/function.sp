@@ -10,18 +10,22 @@ semita-switch function, every mode through the gate-level decoder
 .param vneg_start = {vdd < 1.7 ? -1.58 : (vdd < 1.9 ? -1.64 : -1.74)}
 
 * tighter truncation error for the gate-level flops
-* With the default trtol a clock edge that falls inside one coarse step can clock the
-* synchroniser twice (seen at ff, 85 C), so every mode is reached a clock early or not at all.
+* With the default trtol, coarse steps across the clock edges upset the flops at ff, 85 C:
+* the TX request was lost and the break into RX came a clock early.
 .option trtol=1
 
 * probe level and timing
+* Each burst holds exactly 10 probe periods, and the projections below run over it alone.
 .param probe_emf = 0.2
 .param probe_freq = 245e6
-.param burst = 200n
+.param burst = {10/probe_freq}
 .param ramp = 20n
-.param cycle = 3u
-.param first_mode = 1u
-.param probe_start = 2u
+.param cycle = 1.75u
+.param settle = 1.54u
+
+* TX probe of mode k (TERM, TX, RX, ISO), then its ANT probe
+.func tx_burst(k) {0.85u + k*cycle}
+.func ant_burst(k) {tx_burst(k) + burst + 2*ramp}
 
 * supplies
 vdd VDD 0 {vdd}
@@ -34,14 +38,15 @@ rclk clk_source CLK 50
 vrst rst_source 0 pwl(0 0 600n 0 601n {vdd})
 rrst rst_source RST_N 50
 
-* modes TERM, TX, RX, ISO, one cycle each
-* Edges fall 65 ns ahead of a rising clock edge, well clear of the flops' setup window.
+* modes TERM, TX, RX, ISO, seven clocks each
+* MODE edges fall 65 ns ahead of clock edges 4, 11 and 18, well clear of the flops' setup
+* window, so each mode is made on edge 8, 15 or 22 and settles for 475 ns before its probes.
 vmode0 mode0_source 0 pwl(0 0
-+ {first_mode+cycle+60n} 0 {first_mode+cycle+61n} {vdd}
-+ {first_mode+2*cycle+60n} {vdd} {first_mode+2*cycle+61n} 0
-+ {first_mode+3*cycle+60n} 0 {first_mode+3*cycle+61n} {vdd})
++ {tx_burst(1)-settle} 0 {tx_burst(1)-settle+1n} {vdd}
++ {tx_burst(2)-settle} {vdd} {tx_burst(2)-settle+1n} 0
++ {tx_burst(3)-settle} 0 {tx_burst(3)-settle+1n} {vdd})
 vmode1 mode1_source 0 pwl(0 0
-+ {first_mode+2*cycle+60n} 0 {first_mode+2*cycle+61n} {vdd})
++ {tx_burst(2)-settle} 0 {tx_burst(2)-settle+1n} {vdd})
 rmode0 mode0_source MODE0 50
 rmode1 mode1_source MODE1 50
 
@@ -61,30 +66,19 @@ xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_sw
 .nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
 .nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
 
-* gated 245 MHz probes after each mode has settled
-* The TX probe runs first and the ANT probe second. A burst holds exactly 49 carrier periods
-* and the projections below run over it alone.
+* gated 245 MHz probes after each mode has settled, TX first and ANT second
 vgate_tx gate_tx 0 pwl(0 0
-+ {first_mode+probe_start-ramp} 0 {first_mode+probe_start} 1 {first_mode+probe_start+burst} 1 {first_mode+probe_start+burst+ramp} 0
-+ {first_mode+cycle+probe_start-ramp} 0 {first_mode+cycle+probe_start} 1 {first_mode+cycle+probe_start+burst} 1 {first_mode+cycle+probe_start+burst+ramp} 0
-+ {first_mode+2*cycle+probe_start-ramp} 0 {first_mode+2*cycle+probe_start} 1 {first_mode+2*cycle+probe_start+burst} 1 {first_mode+2*cycle+probe_start+burst+ramp} 0
-+ {first_mode+3*cycle+probe_start-ramp} 0 {first_mode+3*cycle+probe_start} 1 {first_mode+3*cycle+probe_start+burst} 1 {first_mode+3*cycle+probe_start+burst+ramp} 0)
++ {tx_burst(0)-ramp} 0 {tx_burst(0)} 1 {tx_burst(0)+burst} 1 {tx_burst(0)+burst+ramp} 0
++ {tx_burst(1)-ramp} 0 {tx_burst(1)} 1 {tx_burst(1)+burst} 1 {tx_burst(1)+burst+ramp} 0
++ {tx_burst(2)-ramp} 0 {tx_burst(2)} 1 {tx_burst(2)+burst} 1 {tx_burst(2)+burst+ramp} 0
++ {tx_burst(3)-ramp} 0 {tx_burst(3)} 1 {tx_burst(3)+burst} 1 {tx_burst(3)+burst+ramp} 0)
 vgate_ant gate_ant 0 pwl(0 0
-+ {first_mode+probe_start+burst+ramp} 0 {first_mode+probe_start+burst+2*ramp} 1 {first_mode+probe_start+2*burst+2*ramp} 1 {first_mode+probe_start+2*burst+3*ramp} 0
-+ {first_mode+cycle+probe_start+burst+ramp} 0 {first_mode+cycle+probe_start+burst+2*ramp} 1 {first_mode+cycle+probe_start+2*burst+2*ramp} 1 {first_mode+cycle+probe_start+2*burst+3*ramp} 0
-+ {first_mode+2*cycle+probe_start+burst+ramp} 0 {first_mode+2*cycle+probe_start+burst+2*ramp} 1 {first_mode+2*cycle+probe_start+2*burst+2*ramp} 1 {first_mode+2*cycle+probe_start+2*burst+3*ramp} 0
-+ {first_mode+3*cycle+probe_start+burst+ramp} 0 {first_mode+3*cycle+probe_start+burst+2*ramp} 1 {first_mode+3*cycle+probe_start+2*burst+2*ramp} 1 {first_mode+3*cycle+probe_start+2*burst+3*ramp} 0)
++ {ant_burst(0)-ramp} 0 {ant_burst(0)} 1 {ant_burst(0)+burst} 1 {ant_burst(0)+burst+ramp} 0
++ {ant_burst(1)-ramp} 0 {ant_burst(1)} 1 {ant_burst(1)+burst} 1 {ant_burst(1)+burst+ramp} 0
++ {ant_burst(2)-ramp} 0 {ant_burst(2)} 1 {ant_burst(2)+burst} 1 {ant_burst(2)+burst+ramp} 0
++ {ant_burst(3)-ramp} 0 {ant_burst(3)} 1 {ant_burst(3)+burst} 1 {ant_burst(3)+burst+ramp} 0)
 btx_probe tx_source 0 v = {probe_emf} * v(gate_tx) * sin(2*pi*{probe_freq}*time)
 bant_probe ant_source 0 v = {probe_emf} * v(gate_ant) * sin(2*pi*{probe_freq}*time)
-
-* hold the time step near an eighth of a probe period during the bursts
-* The breakpoints of these idle pulse trains do it, and the step grows again between bursts.
-.param quarter = {1/(8*probe_freq)}
-.param pulses = {floor((2*burst+4*ramp)*2*probe_freq)+1}
-vstep_term step_term 0 pulse(0 1 {first_mode+probe_start-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
-vstep_tx step_tx 0 pulse(0 1 {first_mode+cycle+probe_start-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
-vstep_rx step_rx 0 pulse(0 1 {first_mode+2*cycle+probe_start-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
-vstep_iso step_iso 0 pulse(0 1 {first_mode+3*cycle+probe_start-ramp} {quarter} {quarter} {quarter} {4*quarter} {pulses})
 
 * 50 ohm ports
 rtx tx_source TX 50
@@ -93,25 +87,34 @@ rrx RX 0 50
 
 .control
 set num_threads=1
-save v(ANT) v(TX) v(RX) v(tx_source) v(ant_source) v(VNEG)
+save v(ANT) v(TX) v(RX) v(tx_source) v(ant_source) v(VNEG) v(VDD) v(xsw.rail_ok)
 
 * list the modes, each with its TX probe burst and then its ANT probe burst
 set modes = ( TERM TX RX ISO )
-let first = 1u
-let cycle = 3u
-let burst = 200n
-let tx_probe = first + cycle*vector(4) + 2u
+let probe = 245e6
+let burst = 10/probe
+let cycle = 1.75u
+let tx_probe = 0.85u + cycle*vector(4)
 let ant_probe = tx_probe + burst + 40n
 compose want_tx values 0 1 0 0
 compose want_rx values 0 0 1 0
 compose want_term values 1 0 0 0
-let probe = 245e6
+let first_mode = tx_probe[1] - 1.54u
 
-let stop = first + 4*cycle
-tran 0.1n $&stop 0 2n
+* let the step grow to 10 ns between clock edges and probes
+let stop = tx_probe[3] + 2*burst + 100n
+tran 0.1n $&stop 0 10n
 let vneg_end = v(VNEG)[length(time) - 1]
 echo "vneg_end_v = $&vneg_end"
 
+* check that the rail stays reported ready from the first MODE edge on
+* The decoder holds TERM while RAIL_OK is low, so the other modes would never be made.
+let rail_low = 1
+let rail_low = vecmax((time ge first_mode) & (v(xsw.rail_ok) lt 0.5*v(VDD)))
+if rail_low ne 0
+  echo "error: RAIL_OK low after the first MODE edge, no modes_ok"
+else
 .include $ROOT/benches/probe.ctl
+end
 .endc
 .end

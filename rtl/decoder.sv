@@ -5,6 +5,7 @@
 module decoder (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       rail_ok,
     input  logic [1:0] mode,
     output logic       en_txs,
     output logic       en_txh,
@@ -28,38 +29,47 @@ module decoder (
     endcase
   endfunction
 
-  logic [1:0] sync_first, sync_mode;
+  logic [1:0] mode_first, mode_sync;
+  logic       rail_first, rail_sync;
+  logic [1:0] request;
   logic [1:0] target;
-  logic       breaking;
+  logic [1:0] samples;
   logic [4:0] enables;
 
-  // synchronise MODE
+  // synchronise MODE and the rail-ready flag
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      sync_first <= TERM;
-      sync_mode  <= TERM;
+      mode_first <= TERM;
+      mode_sync  <= TERM;
+      rail_first <= 1'b0;
+      rail_sync  <= 1'b0;
     end else begin
-      sync_first <= mode;
-      sync_mode  <= sync_first;
+      mode_first <= mode;
+      mode_sync  <= mode_first;
+      rail_first <= rail_ok;
+      rail_sync  <= rail_first;
     end
 
-  // break, then make only a mode seen on two clocks in a row
+  // ask for TERM until the negative rail is ready
+  assign request = rail_sync ? mode_sync : TERM;
+
+  // break at once, then make a request seen on three clocks in a row
+  // Bits that arrive up to two clocks apart show an intermediate code on two samples at most,
+  // so the third sample keeps it from being made. The break edge counts as the first sample.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      target   <= TERM;
-      breaking <= 1'b0;
-      enables  <= pattern(TERM);
-    end else if (!breaking) begin
-      if (sync_mode != target) begin
-        target   <= sync_mode;
-        breaking <= 1'b1;
-        enables  <= pattern(ISO);
-      end
-    end else if (sync_mode == target) begin
-      breaking <= 1'b0;
-      enables  <= pattern(target);
-    end else begin
-      target <= sync_mode;
+      target  <= TERM;
+      samples <= 2'd0;
+      enables <= pattern(TERM);
+    end else if (request != target) begin
+      target  <= request;
+      samples <= 2'd1;
+      enables <= pattern(ISO);
+    end else if (samples == 2'd2) begin
+      samples <= 2'd0;
+      enables <= pattern(target);
+    end else if (samples != 2'd0) begin
+      samples <= samples + 2'd1;
     end
 
   assign {en_txs, en_txh, en_rxs, en_rxh, en_ts} = enables;

@@ -31,18 +31,19 @@ if [ "$form" = cosim ] || [ "$form" = all ]; then
 `timescale 1ns / 1ps
 
 module decoder_cosim (
-    input  logic [3:0] control,
+    input  logic [4:0] control,
     output logic [4:0] enables
 );
   decoder core (
-      .clk   (control[3]),
-      .rst_n (control[2]),
-      .mode  (control[1:0]),
-      .en_txs(enables[4]),
-      .en_txh(enables[3]),
-      .en_rxs(enables[2]),
-      .en_rxh(enables[1]),
-      .en_ts (enables[0])
+      .clk    (control[4]),
+      .rst_n  (control[3]),
+      .rail_ok(control[2]),
+      .mode   (control[1:0]),
+      .en_txs (enables[4]),
+      .en_txh (enables[3]),
+      .en_rxs (enables[2]),
+      .en_rxh (enables[1]),
+      .en_ts  (enables[0])
   );
 endmodule
 SV

@@ -8,6 +8,7 @@ import sys
 PORTS = {
     "clk": "CLK",
     "rst_n": "RST_N",
+    "rail_ok": "RAIL_OK",
     "mode[1]": "MODE1",
     "mode[0]": "MODE0",
     "en_txs": "EN_TXS",
@@ -83,7 +84,7 @@ def main():
             sys.exit(f"error: {name} leaves {unconnected} open")
         body.append(" ".join([name] + nets + [master]))
 
-    order = ["CLK", "RST_N", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
+    order = ["CLK", "RST_N", "RAIL_OK", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
     with open(out_path, "w") as out:
         out.write("* semita-switch decoder, sky130_fd_sc_hd gates\n\n")
         out.write(".subckt decoder " + " ".join(order) + "\n")
