@@ -4,7 +4,7 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := tx_arm rx_arm term_arm level_shifter charge_pump
+CELLS := tx_arm rx_arm term_arm level_shifter charge_pump rail_regulator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := rf_small harmonics stress trim pump idd function switching
 

@@ -5,36 +5,38 @@ V {}
 S {}
 E {}
 T {Negative charge pump} 0 -300 0 0 0.6 0.6 {}
-T {Core, body-switch and clamp NMOS sit in p-wells inside one deep n-well tied to VDD.} 0 -240 0 0 0.3 0.3 {}
+T {Core and body-switch NMOS sit in p-wells inside one deep n-well tied to VDD.} 0 -240 0 0 0.3 0.3 {}
 T {Each p-well follows the lower of its top plate and VNEG, each n-well the higher of its top plate and VSS,} 0 -210 0 0 0.3 0.3 {}
 T {so no drain junction forward-biases while VNEG is still near 0 V.} 0 -180 0 0 0.3 0.3 {}
 T {The NOR latch takes its feedback before the drivers to keep the gap short, because in the gap} 0 -150 0 0 0.3 0.3 {}
 T {both top plates are pulled toward VSS through the precharge switches.} 0 -120 0 0 0.3 0.3 {}
-T {The clamp follows the NMOS threshold. An ss part at 1.98 V and -20 C barely turns it on and settles near -1.81 V.} 0 -90 0 0 0.3 0.3 {}
+T {EN is caught while CLK is low and gates whole CLK pulses. With EN low, ph2 stays high and ph1 low,} 0 -90 0 0 0.3 0.3 {}
+T {so the bottom plates hold and no charge moves. The regulator changes EN just after a rising edge, when the latch is closed.} 0 -60 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VNEG}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=EN}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=VNEG}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPCK W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 model=pfet_01v8 spiceprefix=X}
-N 220 30 260 30 {lab=clkb}
-C {lab_pin.sym} 260 30 0 0 {name=l0_D lab=clkb}
-N 180 0 140 0 {lab=CLK}
-C {lab_pin.sym} 140 0 0 1 {name=l0_G lab=CLK}
+N 220 30 260 30 {lab=gclk}
+C {lab_pin.sym} 260 30 0 0 {name=l0_D lab=gclk}
+N 180 0 140 0 {lab=clkb}
+C {lab_pin.sym} 140 0 0 1 {name=l0_G lab=clkb}
 N 220 -30 260 -30 {lab=VDD}
 C {lab_pin.sym} 260 -30 0 0 {name=l0_S lab=VDD}
 N 220 0 260 0 {lab=VDD}
 C {lab_pin.sym} 260 0 0 0 {name=l0_B lab=VDD}
-T {minimum} 140 60 0 0 0.2 0.2 {}
+T {gated clock, minimum} 140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNCK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
-N 520 -30 560 -30 {lab=clkb}
-C {lab_pin.sym} 560 -30 0 0 {name=l1_D lab=clkb}
-N 480 0 440 0 {lab=CLK}
-C {lab_pin.sym} 440 0 0 1 {name=l1_G lab=CLK}
+N 520 -30 560 -30 {lab=gclk}
+C {lab_pin.sym} 560 -30 0 0 {name=l1_D lab=gclk}
+N 480 0 440 0 {lab=clkb}
+C {lab_pin.sym} 440 0 0 1 {name=l1_G lab=clkb}
 N 520 30 560 30 {lab=VSS}
 C {lab_pin.sym} 560 30 0 0 {name=l1_S lab=VSS}
 N 520 0 560 0 {lab=VSS}
 C {lab_pin.sym} 560 0 0 0 {name=l1_B lab=VSS}
-T {minimum} 440 60 0 0 0.2 0.2 {}
+T {gated clock, minimum} 440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPA1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 model=pfet_01v8 spiceprefix=X}
 N 820 30 860 30 {lab=nor_1}
 C {lab_pin.sym} 860 30 0 0 {name=l2_D lab=nor_1}
@@ -78,8 +80,8 @@ T {non-overlap, minimum} 1640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPA2 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 model=pfet_01v8 spiceprefix=X}
 N 2020 30 2060 30 {lab=nor_2}
 C {lab_pin.sym} 2060 30 0 0 {name=l6_D lab=nor_2}
-N 1980 0 1940 0 {lab=CLK}
-C {lab_pin.sym} 1940 0 0 1 {name=l6_G lab=CLK}
+N 1980 0 1940 0 {lab=gclk}
+C {lab_pin.sym} 1940 0 0 1 {name=l6_G lab=gclk}
 N 2020 -30 2060 -30 {lab=VDD}
 C {lab_pin.sym} 2060 -30 0 0 {name=l6_S lab=VDD}
 N 2020 0 2060 0 {lab=VDD}
@@ -98,8 +100,8 @@ T {non-overlap, minimum} 2240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNA2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
 N 220 270 260 270 {lab=ph2}
 C {lab_pin.sym} 260 270 0 0 {name=l8_D lab=ph2}
-N 180 300 140 300 {lab=CLK}
-C {lab_pin.sym} 140 300 0 1 {name=l8_G lab=CLK}
+N 180 300 140 300 {lab=gclk}
+C {lab_pin.sym} 140 300 0 1 {name=l8_G lab=gclk}
 N 220 330 260 330 {lab=VSS}
 C {lab_pin.sym} 260 330 0 0 {name=l8_S lab=VSS}
 N 220 300 260 300 {lab=VSS}
@@ -377,23 +379,143 @@ C {lab_pin.sym} 2000 1150 0 1 {name=l38_c0 lab=VNEG}
 N 2000 1230 2000 1250 {lab=VSS}
 C {lab_pin.sym} 2000 1250 0 1 {name=l38_c1 lab=VSS}
 T {146 pF, droop under 0.1 V for one stack} 1940 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 1200 0 0 {name=MC1 W=18 L=2 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 model=nfet_g5v0d10v5 spiceprefix=X}
-N 2320 1170 2360 1170 {lab=VSS}
-C {lab_pin.sym} 2360 1170 0 0 {name=l39_D lab=VSS}
-N 2280 1200 2240 1200 {lab=VSS}
-C {lab_pin.sym} 2240 1200 0 1 {name=l39_G lab=VSS}
-N 2320 1230 2360 1230 {lab=cl1}
-C {lab_pin.sym} 2360 1230 0 0 {name=l39_S lab=cl1}
-N 2320 1200 2360 1200 {lab=cl1}
-C {lab_pin.sym} 2360 1200 0 0 {name=l39_B lab=cl1}
-T {clamp, holds ff_cold above -1.75 V} 2240 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1500 0 0 {name=MC2 W=18 L=2 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 model=nfet_g5v0d10v5 spiceprefix=X}
-N 220 1470 260 1470 {lab=cl1}
-C {lab_pin.sym} 260 1470 0 0 {name=l40_D lab=cl1}
-N 180 1500 140 1500 {lab=cl1}
-C {lab_pin.sym} 140 1500 0 1 {name=l40_G lab=cl1}
-N 220 1530 260 1530 {lab=VNEG}
-C {lab_pin.sym} 260 1530 0 0 {name=l40_S lab=VNEG}
-N 220 1500 260 1500 {lab=VNEG}
-C {lab_pin.sym} 260 1500 0 0 {name=l40_B lab=VNEG}
-T {clamp, holds ff_cold above -1.75 V} 140 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MPEC W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 220 1530 260 1530 {lab=ckn}
+C {lab_pin.sym} 260 1530 0 0 {name=l100_D lab=ckn}
+N 180 1500 140 1500 {lab=CLK}
+C {lab_pin.sym} 140 1500 0 1 {name=l100_G lab=CLK}
+N 220 1470 260 1470 {lab=VDD}
+C {lab_pin.sym} 260 1470 0 0 {name=l100_S lab=VDD}
+N 220 1500 260 1500 {lab=VDD}
+C {lab_pin.sym} 260 1500 0 0 {name=l100_B lab=VDD}
+T {latch clock, minimum} 140 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MNEC W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 520 1470 560 1470 {lab=ckn}
+C {lab_pin.sym} 560 1470 0 0 {name=l101_D lab=ckn}
+N 480 1500 440 1500 {lab=CLK}
+C {lab_pin.sym} 440 1500 0 1 {name=l101_G lab=CLK}
+N 520 1530 560 1530 {lab=VSS}
+C {lab_pin.sym} 560 1530 0 0 {name=l101_S lab=VSS}
+N 520 1500 560 1500 {lab=VSS}
+C {lab_pin.sym} 560 1500 0 0 {name=l101_B lab=VSS}
+T {latch clock, minimum} 440 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNET W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 820 1470 860 1470 {lab=enl}
+C {lab_pin.sym} 860 1470 0 0 {name=l102_D lab=enl}
+N 780 1500 740 1500 {lab=ckn}
+C {lab_pin.sym} 740 1500 0 1 {name=l102_G lab=ckn}
+N 820 1530 860 1530 {lab=EN}
+C {lab_pin.sym} 860 1530 0 0 {name=l102_S lab=EN}
+N 820 1500 860 1500 {lab=VSS}
+C {lab_pin.sym} 860 1500 0 0 {name=l102_B lab=VSS}
+T {pass while CLK is low} 740 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1500 0 0 {name=MPET W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 1120 1530 1160 1530 {lab=enl}
+C {lab_pin.sym} 1160 1530 0 0 {name=l103_D lab=enl}
+N 1080 1500 1040 1500 {lab=CLK}
+C {lab_pin.sym} 1040 1500 0 1 {name=l103_G lab=CLK}
+N 1120 1470 1160 1470 {lab=EN}
+C {lab_pin.sym} 1160 1470 0 0 {name=l103_S lab=EN}
+N 1120 1500 1160 1500 {lab=VDD}
+C {lab_pin.sym} 1160 1500 0 0 {name=l103_B lab=VDD}
+T {pass while CLK is low} 1040 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=MPEL W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 1420 1530 1460 1530 {lab=enlb}
+C {lab_pin.sym} 1460 1530 0 0 {name=l104_D lab=enlb}
+N 1380 1500 1340 1500 {lab=enl}
+C {lab_pin.sym} 1340 1500 0 1 {name=l104_G lab=enl}
+N 1420 1470 1460 1470 {lab=VDD}
+C {lab_pin.sym} 1460 1470 0 0 {name=l104_S lab=VDD}
+N 1420 1500 1460 1500 {lab=VDD}
+C {lab_pin.sym} 1460 1500 0 0 {name=l104_B lab=VDD}
+T {latch, minimum} 1340 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1500 0 0 {name=MNEL W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 1720 1470 1760 1470 {lab=enlb}
+C {lab_pin.sym} 1760 1470 0 0 {name=l105_D lab=enlb}
+N 1680 1500 1640 1500 {lab=enl}
+C {lab_pin.sym} 1640 1500 0 1 {name=l105_G lab=enl}
+N 1720 1530 1760 1530 {lab=VSS}
+C {lab_pin.sym} 1760 1530 0 0 {name=l105_S lab=VSS}
+N 1720 1500 1760 1500 {lab=VSS}
+C {lab_pin.sym} 1760 1500 0 0 {name=l105_B lab=VSS}
+T {latch, minimum} 1640 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MPEF W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 2020 1530 2060 1530 {lab=enf}
+C {lab_pin.sym} 2060 1530 0 0 {name=l106_D lab=enf}
+N 1980 1500 1940 1500 {lab=enlb}
+C {lab_pin.sym} 1940 1500 0 1 {name=l106_G lab=enlb}
+N 2020 1470 2060 1470 {lab=VDD}
+C {lab_pin.sym} 2060 1470 0 0 {name=l106_S lab=VDD}
+N 2020 1500 2060 1500 {lab=VDD}
+C {lab_pin.sym} 2060 1500 0 0 {name=l106_B lab=VDD}
+T {keeper, minimum} 1940 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1500 0 0 {name=MNEF W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 2320 1470 2360 1470 {lab=enf}
+C {lab_pin.sym} 2360 1470 0 0 {name=l107_D lab=enf}
+N 2280 1500 2240 1500 {lab=enlb}
+C {lab_pin.sym} 2240 1500 0 1 {name=l107_G lab=enlb}
+N 2320 1530 2360 1530 {lab=VSS}
+C {lab_pin.sym} 2360 1530 0 0 {name=l107_S lab=VSS}
+N 2320 1500 2360 1500 {lab=VSS}
+C {lab_pin.sym} 2360 1500 0 0 {name=l107_B lab=VSS}
+T {keeper, minimum} 2240 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MNEK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 220 1770 260 1770 {lab=enl}
+C {lab_pin.sym} 260 1770 0 0 {name=l108_D lab=enl}
+N 180 1800 140 1800 {lab=CLK}
+C {lab_pin.sym} 140 1800 0 1 {name=l108_G lab=CLK}
+N 220 1830 260 1830 {lab=enf}
+C {lab_pin.sym} 260 1830 0 0 {name=l108_S lab=enf}
+N 220 1800 260 1800 {lab=VSS}
+C {lab_pin.sym} 260 1800 0 0 {name=l108_B lab=VSS}
+T {hold while CLK is high} 140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPEK W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 520 1830 560 1830 {lab=enl}
+C {lab_pin.sym} 560 1830 0 0 {name=l109_D lab=enl}
+N 480 1800 440 1800 {lab=ckn}
+C {lab_pin.sym} 440 1800 0 1 {name=l109_G lab=ckn}
+N 520 1770 560 1770 {lab=enf}
+C {lab_pin.sym} 560 1770 0 0 {name=l109_S lab=enf}
+N 520 1800 560 1800 {lab=VDD}
+C {lab_pin.sym} 560 1800 0 0 {name=l109_B lab=VDD}
+T {hold while CLK is high} 440 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MPGA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 820 1830 860 1830 {lab=clkb}
+C {lab_pin.sym} 860 1830 0 0 {name=l110_D lab=clkb}
+N 780 1800 740 1800 {lab=CLK}
+C {lab_pin.sym} 740 1800 0 1 {name=l110_G lab=CLK}
+N 820 1770 860 1770 {lab=VDD}
+C {lab_pin.sym} 860 1770 0 0 {name=l110_S lab=VDD}
+N 820 1800 860 1800 {lab=VDD}
+C {lab_pin.sym} 860 1800 0 0 {name=l110_B lab=VDD}
+T {clock gate, minimum} 740 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1800 0 0 {name=MPGB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=pfet_01v8 spiceprefix=X}
+N 1120 1830 1160 1830 {lab=clkb}
+C {lab_pin.sym} 1160 1830 0 0 {name=l111_D lab=clkb}
+N 1080 1800 1040 1800 {lab=enl}
+C {lab_pin.sym} 1040 1800 0 1 {name=l111_G lab=enl}
+N 1120 1770 1160 1770 {lab=VDD}
+C {lab_pin.sym} 1160 1770 0 0 {name=l111_S lab=VDD}
+N 1120 1800 1160 1800 {lab=VDD}
+C {lab_pin.sym} 1160 1800 0 0 {name=l111_B lab=VDD}
+T {clock gate, minimum} 1040 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MNGA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 1420 1770 1460 1770 {lab=clkb}
+C {lab_pin.sym} 1460 1770 0 0 {name=l112_D lab=clkb}
+N 1380 1800 1340 1800 {lab=CLK}
+C {lab_pin.sym} 1340 1800 0 1 {name=l112_G lab=CLK}
+N 1420 1830 1460 1830 {lab=ng}
+C {lab_pin.sym} 1460 1830 0 0 {name=l112_S lab=ng}
+N 1420 1800 1460 1800 {lab=VSS}
+C {lab_pin.sym} 1460 1800 0 0 {name=l112_B lab=VSS}
+T {clock gate, minimum} 1340 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1800 0 0 {name=MNGB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+N 1720 1770 1760 1770 {lab=ng}
+C {lab_pin.sym} 1760 1770 0 0 {name=l113_D lab=ng}
+N 1680 1800 1640 1800 {lab=enl}
+C {lab_pin.sym} 1640 1800 0 1 {name=l113_G lab=enl}
+N 1720 1830 1760 1830 {lab=VSS}
+C {lab_pin.sym} 1760 1830 0 0 {name=l113_S lab=VSS}
+N 1720 1800 1760 1800 {lab=VSS}
+C {lab_pin.sym} 1760 1800 0 0 {name=l113_B lab=VSS}
+T {clock gate, minimum} 1640 1860 0 0 0.2 0.2 {}
