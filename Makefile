@@ -6,12 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := tx_arm rx_arm term_arm level_shifter charge_pump rail_regulator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := rf_small harmonics stress trim pump idd function switching
+BENCHES := rf_small harmonics stress trim shifter regulator rail pump idd function switching switching_rx
 
 .PHONY: all build netlists decoder tt test check trim clean
 all: build tt
 
-build: netlists decoder layout
+build: netlists decoder layout extract
 
 netlists: $(NETLISTS)
 
@@ -55,6 +55,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_arm.tcl
 	@test -s build/layout/tx_arm.gds
+
+# extract the drawn arm and merge its parallel fingers for the benches
+# Magic lists every finger as its own device, which slows every bench that holds the arm about
+# twice; the merged netlist gives the same figures.
+.PHONY: extract
+extract: layout netlists
+	signoff extract signoff/tx_arm.toml tx_arm
+	python3 scripts/merge_fingers.py build/extracted/tx_arm.spice build/extracted/tx_arm_merged.spice
 
 # redraw the committed picture of the layout
 layout-png: layout

@@ -1,0 +1,2 @@
+* fingers outside a subcircuit
+X0 A G B K sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15
