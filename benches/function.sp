@@ -2,12 +2,10 @@ semita-switch function, every mode through the gate-level decoder
 .include $ROOT/spice/semita_switch.spice
 .include $ROOT/build/decoder/decoder_gates.spice
 
-* reservoir start at the settled pump rail of this supply
-* The pump bench settles at -1.57 (ss_cold), -1.50 (ss_hot), -1.63 (tt), -1.73 (ff_cold) and
-* -1.57 V (ff_hot) with its 0.2 uA load. A deck sees the supply but not the temperature, so
-* each supply takes its most negative value less 10 mV, the rail that is hardest on the
-* shifter latches.
-.param vneg_start = {vdd < 1.7 ? -1.58 : (vdd < 1.9 ? -1.64 : -1.74)}
+* reservoir start at the regulated rail
+* The rail bench settles between -1.48 and -1.50 V at every corner and supply, and the most
+* negative value is the hardest on the shifter latches.
+.param vneg_start = -1.50
 
 * tighter truncation error for the gate-level flops
 * With the default trtol, coarse steps across the clock edges upset the flops at ff, 85 C:
@@ -58,13 +56,16 @@ vtrim0 TRIM0 0 {vdd}
 
 xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
 
-* start the reservoir and steer the shifter latches to TERM
-.ic v(VNEG)={vneg_start}
+.include $ROOT/benches/rail_hold.sp
+
+* steer the shifter latches to TERM
 .nodeset v(xsw.xcore.g_txs)={vneg_start} v(xsw.xcore.b_txs)={vneg_start}
 .nodeset v(xsw.xcore.g_txh)={vdd} v(xsw.xcore.b_txh)=0
 .nodeset v(xsw.xcore.g_rxs)={vneg_start} v(xsw.xcore.b_rxs)={vneg_start}
 .nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
 .nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
+
+.include $ROOT/benches/regulator_ready.ic
 
 * gated 245 MHz probes after each mode has settled, TX first and ANT second
 vgate_tx gate_tx 0 pwl(0 0
@@ -103,6 +104,8 @@ let first_mode = tx_probe[1] - 1.54u
 
 * let the step grow to 10 ns between clock edges and probes
 let stop = tx_probe[3] + 2*burst + 100n
+* a failed operating point falls back to a 500 us transient one, in which the divider settles
+optran 1 1 1 1u 500u 0
 tran 0.1n $&stop 0 10n
 let vneg_end = v(VNEG)[length(time) - 1]
 echo "vneg_end_v = $&vneg_end"
