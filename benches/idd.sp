@@ -2,14 +2,17 @@ semita-switch supply current, TX mode, pump and clock running
 .include $ROOT/spice/semita_switch.spice
 .include $ROOT/build/decoder/decoder_gates.spice
 
+* reservoir start at the regulated rail
+.param vneg_start = -1.50
+
 vdd VDD 0 {vdd}
 
 * drive the 4 MHz clock with 1 ns edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 500n 1n 1n 124n 250n)
+vclk clk_src 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
 rclk clk_src CLK 50
 
-* hold reset for four clocks, then select TX
-vrst rst_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
+* hold reset for two clocks, then select TX
+vrst rst_src 0 pwl(0 0 600n 0 601n {vdd})
 rrst rst_src RST_N 50
 vmode1 MODE1 0 0
 vmode0 mode0_src 0 {vdd}
@@ -21,36 +24,52 @@ vt2 TRIM2 0 {vdd}
 vt1 TRIM1 0 {vdd}
 vt0 TRIM0 0 {vdd}
 
-xdut ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
+xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
 
 * terminate the ports in 50 ohm, TX source idle
 rtx TX 0 50
 rant ANT 0 50
 rrx RX 0 50
 
-* start the reservoir near its settled value at tt
-* The run starts from uic, because an operating point with the reservoir held
-* by .ic can land in a false state that drives mA into VNEG.
-.ic v(VNEG)={-0.909*vdd}
+.include $ROOT/benches/rail_hold.sp
+
+* steer the shifter latches to TERM
+.nodeset v(xsw.xcore.g_txs)={vneg_start} v(xsw.xcore.b_txs)={vneg_start}
+.nodeset v(xsw.xcore.g_txh)={vdd} v(xsw.xcore.b_txh)=0
+.nodeset v(xsw.xcore.g_rxs)={vneg_start} v(xsw.xcore.b_rxs)={vneg_start}
+.nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
+.nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
+.include $ROOT/benches/regulator_ready.ic
 
 * use KLU, about twice as fast as the default solver on this netlist
 .option klu
 
 .control
 set num_threads=1
-save v(VNEG) i(vdd) v(xdut.en_txs) v(xdut.en_txh) v(xdut.en_rxs) v(xdut.en_rxh) v(xdut.en_ts)
-tran 5n 30u uic
-
-* average the supply current over the last 40 clock periods
-meas tran i_vdd avg i(vdd) from=20u to=30u
-let idd_ua = -i_vdd*1e6
-print idd_ua
+save v(VNEG) v(VDD) i(vdd) v(xsw.xcore.pump_on) v(xsw.en_txs) v(xsw.en_txh) v(xsw.en_rxs) v(xsw.en_rxh) v(xsw.en_ts)
+* a failed operating point falls back to a 500 us transient one, in which the divider settles
+optran 1 1 1 1u 500u 0
+tran 5n 17u
 
 * check that the decoder holds TX at the end (pattern 10010)
 let last = length(time) - 1
-let pattern = 16*(v(xdut.en_txs)[last] gt 0.9) + 8*(v(xdut.en_txh)[last] gt 0.9) + 4*(v(xdut.en_rxs)[last] gt 0.9) + 2*(v(xdut.en_rxh)[last] gt 0.9) + (v(xdut.en_ts)[last] gt 0.9)
+let half = v(VDD)[last]/2
+let pattern = 16*(v(xsw.en_txs)[last] gt half) + 8*(v(xsw.en_txh)[last] gt half) + 4*(v(xsw.en_rxs)[last] gt half) + 2*(v(xsw.en_rxh)[last] gt half) + (v(xsw.en_ts)[last] gt half)
 if pattern ne 18
   echo "error: the enables end at pattern $&pattern, not TX"
+  quit 1
 end
+
+* current over one whole skip cycle, from the first pump burst after the make's recovery and the
+* skip after it
+* A whole cycle in TX at tt lasts about 45 us, which the gates of the decoder make too long to run.
+let burst_flag = v(xsw.xcore.pump_on)
+let rail = v(VNEG)
+let supply = -i(vdd)
+let t_after = 8u
+let period = 250n
+let settle = 0.5u
+let skip_window = 5u
+.include $ROOT/benches/supply.ctl
 .endc
 .end

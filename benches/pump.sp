@@ -1,6 +1,10 @@
-semita-switch negative rail start-up and settled value, TX mode
+semita-switch negative rail start-up and settled value, TX mode, decoder RTL through d_cosim
 .include $ROOT/spice/semita_switch.spice
-.include $ROOT/build/decoder/decoder_gates.spice
+.include $ROOT/spice/decoder_cosim.spice
+
+* The decoder runs as RTL, as in the switching benches. Its gate netlist with a 5 ns step was
+* clocked on both edges at ff (TX made before TERM was broken, or never made), and even so took
+* about 7 minutes of CPU a run against under 2 with the RTL. The function bench keeps the gates.
 
 * ramp the supply from zero
 vdd VDD 0 pwl(0 0 200n {vdd})
@@ -37,8 +41,10 @@ iload 0 VNEG 0.2u
 
 .control
 set num_threads=1
-save v(VNEG) v(CLK) v(VDD) i(vdd) v(xdut.en_txs) v(xdut.en_txh) v(xdut.en_rxs) v(xdut.en_rxh) v(xdut.en_ts)
-tran 5n 70u uic
+* keep the default truncation tolerance, which XSPICE would drop to 1
+set xtrtol=7
+save v(VNEG) v(CLK) v(VDD) i(vdd) v(xdut.xcore.pump_on) v(xdut.en_txs) v(xdut.en_txh) v(xdut.en_rxs) v(xdut.en_rxh) v(xdut.en_ts)
+tran 5n 80u uic
 
 * measure start-up from the first clock edge
 meas tran vdd_v find v(VDD) at=1u
@@ -50,15 +56,35 @@ let startup_us = (t_rail - t_clk)*1e6
 let istart_ua = -i_start*1e6
 print startup_us istart_ua
 
-* average the settled rail over the last 40 clock periods
-meas tran vneg_v avg v(VNEG) from=60u to=70u
-print vneg_v
+* read the rail when the decoder makes TX, which it holds back until the rail is ready
+meas tran t_make when v(xdut.en_txs)=$&half rise=1
+meas tran vneg_make_v find v(VNEG) at=$&t_make
+let make_us = (t_make - t_clk)*1e6
+print make_us vneg_make_v
+
+* average the settled rail over the whole skip cycles after start-up: from the end of the
+* first pump burst after the rail is up to the end of the last burst in the run
+meas tran t_burst_first when v(xdut.xcore.pump_on)=$&half fall=1 td=$&t_rail
+meas tran t_burst_last when v(xdut.xcore.pump_on)=$&half fall=last
+let found = 0
+let found = (t_burst_first gt t_rail) & (t_burst_last gt t_burst_first + 1u)
+if found eq 0
+  echo "error: no whole skip cycle after start-up"
+  quit 1
+end
+meas tran vneg_v avg v(VNEG) from=$&t_burst_first to=$&t_burst_last
+let cycles_window_us = (t_burst_last - t_burst_first)*1e6
+print vneg_v cycles_window_us
+
+* deepest rail over the whole run, the end of the start-up burst included
+meas tran vneg_min_v min v(VNEG) from=0 to=80u
 
 * check that the decoder holds TX at the end (pattern 10010)
 let last = length(time) - 1
 let pattern = 16*(v(xdut.en_txs)[last] gt 0.9) + 8*(v(xdut.en_txh)[last] gt 0.9) + 4*(v(xdut.en_rxs)[last] gt 0.9) + 2*(v(xdut.en_rxh)[last] gt 0.9) + (v(xdut.en_ts)[last] gt 0.9)
 if pattern ne 18
   echo "error: the enables end at pattern $&pattern, not TX"
+  quit 1
 end
 .endc
 .end

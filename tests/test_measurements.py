@@ -236,5 +236,46 @@ class BadProbe(MeasurementCase):
         self.assert_paths(run, KNOWN_PATHS[:3])
 
 
+def skip_cycle_current(static, burst, burst_time, window, slope, drop):
+    """Current over a steady skip cycle: the burst window, then the skip that brings the rail back."""
+    charge = static * window + (burst - static) * burst_time
+    skip = drop / slope
+    return (charge + static * skip) / (window + skip)
+
+
+class Supply(MeasurementCase):
+    def test_known_cycle(self):
+        print("supply: one 1 us burst of 12 uA on 2 uA, rail back at 1 mV/us, gives 2.476 uA")
+        run = self.run_good("supply_known.sp")
+        # window of seven 250 ns periods from 2.875 us; the rail falls 20 mV over the burst and
+        # rises 1 mV/us elsewhere, so it drops 19.25 mV across the window
+        expected = skip_cycle_current(2e-6, 12e-6, 1e-6, 1.75e-6, 1e3, 19.25e-3)
+        self.assertEqual(len(run.values("idd_ua")), 1, run.output)
+        self.assertAlmostEqual(run.values("idd_ua")[0], expected / 1e-6, delta=1e-3)
+        self.assertAlmostEqual(run.values("cycle_us")[0], 21.0, delta=1e-3)
+
+
+class BadSupply(MeasurementCase):
+    def test_inverted_enable(self):
+        print("supply: an enable of the wrong sense must fail")
+        run = self.run_bad("supply_inverted.sp", "no whole pump burst")
+        self.assertEqual(run.values("idd_ua"), [], run.output)
+
+    def test_missing_node(self):
+        print("supply: a missing rail vector must fail")
+        run = self.run_bad("supply_missing_node.sp", "supply needs burst_flag")
+        self.assertEqual(run.values("idd_ua"), [], run.output)
+
+    def test_second_burst(self):
+        print("supply: a burst inside the skip window must fail")
+        run = self.run_bad("supply_second_burst.sp", "another pump burst")
+        self.assertEqual(run.values("idd_ua"), [], run.output)
+
+    def test_falling_rail(self):
+        print("supply: a rail that falls in the skip must fail")
+        run = self.run_bad("supply_falling_rail.sp", "rises in the skip")
+        self.assertEqual(run.values("idd_ua"), [], run.output)
+
+
 if __name__ == "__main__":
     unittest.main()
