@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix that was kept. Figures are from schematic runs at the corner named.
+Each entry is a failure met while the design was built, with its cause and the
+fix that was kept. Figures are from schematic runs at the corner named, unless
+an entry says that the transmit arm was extracted.
 
 Switch arms
 -----------
@@ -15,6 +16,34 @@ Uneven off voltage along the stack
    capacitors across the two devices at the RF end of each stack (1.5 and 0.7
    times one device's off capacitance) bring it to 2.05 V, against a floor of
    2.0 V by hand for three devices.
+
+Bodies lagging the RF
+   With the stress bench at -1.65 V, the first-cut stacks reached 1.96 V
+   gate-drain and 2.05 V body-drain at tt. Removing the p-well to deep n-well
+   estimate in a trial run made the body follow the gate exactly, so that
+   load is what holds the bodies back. Per-device deep n-well islands
+   (2.13 V at -1.75 V, against 2.16 V) and a body-to-gate MIM capacitor
+   (2.01 V at -1.65 V) did not cure it. A MIM capacitor from each body to its
+   drain and to its source, 0.8 fF per um of device width on each side, with
+   the stack compensation retuned to 0.45 and 0.12 fF per um, brought every
+   corner to at most 1.93 V at -1.65 V. That change alone opened the deep end
+   of the rail window, so the stacks keep three devices. A four-device stack
+   was tried as well and gave no better loss for the same stress.
+
+Transmit loss from the bootstrap capacitors
+   The bootstrap capacitors add off capacitance on ANT and TX. At ss_hot the
+   transmit loss rose from 0.70 dB to 0.95 dB, and trial runs showed that
+   the 960 um term stack accounts for 0.20 dB of that. Its bootstrap is now
+   0.5 fF per um with compensation of 0.4 and 0.1 fF per um, which costs
+   about 0.09 dB less at nearly the same stress.
+
+Shunt compensation sized on the estimates
+   Once the transmit arm was drawn, its p-well islands measured 40 fF (series)
+   and 22 fF (shunt) to the deep n-well, against 59 fF and 33 fF estimated.
+   The top device of the shunt stack then carried the highest gate-drain
+   voltage, 1.937 V at ff_cold with the extracted arm. CC1 of the shunt stack
+   grew from 7.35 um to 8.5 um a side (the shunt stack moves 0.74 um right to
+   keep the MIM spacing), which brought the worst device to 1.918 V.
 
 Termination stack too resistive
    At W = 640 um the term stack was 3.07 ohm and rose 53% at 1.62 V and
@@ -35,6 +64,39 @@ Stress bench printed 0 V
 Bias check read small-signal values
    The gate-line check of rf_small ran after the AC analysis and read its
    small-signal vectors. It now runs after ``op`` and before ``ac``.
+
+Transmit arm layout
+-------------------
+
+Resistor pads past the body
+   The res_high_po generator puts each 2.1 um metal-1 pad 1 um beyond the end
+   of the resistor body. A rail placed as if the pad ended at the body touched
+   the pads and shorted gn to BS. The script offsets pads by half the length
+   plus 1 um.
+
+Stale cells in Magic
+   Magic silently reloads any cell that already exists in its folder, so a
+   second run could draw old devices. The script deletes the cells in
+   build/layout before it draws.
+
+Mixed units in Magic
+   ``select bbox`` returns internal units (5 nm), while ``box values`` reads a
+   bare number as lambda (10 nm), which misplaced cells. Every coordinate now
+   carries a ``um`` suffix.
+
+Wide metal and MIM spacing
+   Metal 2 wider than 3 um needs 0.28 um to unrelated metal 2, metals 3 and 4
+   need 0.4 um, and a MIM needs 1.34 um to unrelated metal 3 (capm.11). These
+   set the gaps between drain and source bars and the 17.5 um pitch of the
+   series devices.
+
+Via on a finger strip
+   A via1 on a 0.23 um finger strip needs metal 1 extended 0.03 um past the
+   via at its ends (via.5a), or every strap fails DRC.
+
+Deep n-well ring
+   ``sky130::deep_nwell_draw`` puts its n-tap ring 30 nm outside the deep
+   n-well box, so the contact to the ring is placed there.
 
 Level shifter and charge pump
 -----------------------------
@@ -73,6 +135,58 @@ False operating point with .ic
    -0.43 V with 1.8 mA from VDD. The idd bench starts with ``uic`` instead,
    and the drift of VNEG over its averaging window is worth under 0.05 uA.
 
+Rail regulator
+--------------
+
+Latches misread at a 5 ns step
+   With trapezoidal integration and a 5 ns maximum step, the regulator's
+   latches sometimes resolved against their inputs: a static latch flipped at
+   a clock edge, and RAIL_OK rose 0.2 V early at ss and 1.98 V. Gear
+   integration with a 2 ns step does not do it, so the regulator bench uses
+   that.
+
+An unloaded latch output wins
+   A clocked latch whose two outputs saw different loads decided for the
+   lighter side when its inputs were close. Every latch output now drives the
+   same load, and only the ready latch of the present state is clocked.
+
+Rail made TX too early
+   With the ready threshold at -1.30 V, the pump bench made TX at -1.294 V
+   at ss_cold and -1.288 V at ss_hot, over the -1.30 V of the rail_at_make
+   row: the rail crawls near the ready threshold at ss, and the decoder's
+   synchroniser and three samples add only a few clocks. The set tap moved to
+   -1.40 V (RS1 354 um, RS2 1683 um, the clear tap still -1.10 V). The make
+   edge then comes at -1.370 V worst (ss_hot), 70 mV inside the row.
+
+Operating point of the whole core at ff and -20 C
+   With VNEG held by ``.ic`` at -1.47 V, the operating point of the core
+   failed at ff_cold, with or without node sets on the latches and the pump,
+   and with more gmin and source steps. ngspice then ran its transient
+   operating point, which ignored ``.ic`` and stopped after 10 us, with VNEG
+   at -1.07 V and VREF at 0.94 V. Holding VNEG through a switch that opens
+   after 1 ns fixed VNEG but not the rest: in 60 us of transient operating
+   point the compensated divider (time constant about 40 us) was left with
+   its taps 50 mV off, and on one ff_cold mismatch sample the rail then
+   regulated near -1.61 V for 20 us and reached -1.646 V, 4 mV inside the
+   rail_deepest_mismatch row. The benches that start the reservoir near its
+   settled value now run the transient operating point for 500 us in 1 us
+   steps, after which the taps sit within 0.3 mV of the resistor ratio, in
+   about 7 s.
+
+Runs by hand that disagreed with the sign-off
+   Decks rerun by hand from a run folder gave other figures than the same
+   deck under ``signoff sim``, which runs ngspice with the kit's HSPICE
+   compatibility (``ngbehavior=hsa``) from its own start-up file. Reruns now
+   set SPICE_USERINIT_DIR to that file's folder.
+
+Long skip cycles
+   At ff and 1.98 V a skip cycle can last about 30 us, because the strong
+   pump overshoots the trip point by up to 35 mV and the 0.2 uA load and
+   leakage take the rail back slowly. The first rail bench looked for two
+   burst ends in 37 us and failed there. It now holds TERM for 62 us and
+   averages the rail from the end of one pump burst to the end of the last
+   burst before the step, so that it always spans whole cycles.
+
 Decoder and its benches
 -----------------------
 
@@ -95,6 +209,21 @@ Probe sine too coarse
    were off by 1 to 2 dB. Idle pulse trains with a limited pulse count put
    breakpoints only inside the probe bursts, which matches a 0.1 ns step at a
    fraction of the CPU.
+
+Gate decoder clocked on both edges in the pump bench
+   The pump bench ran the decoder's gate netlist with a 5 ns step and the
+   default trtol. At ff_hot one run made TX on a falling clock edge before
+   TERM was broken, and in the run of ``signoff sim`` the enables ended in
+   TERM (ff_hot) and ISO (ff_cold), never making TX; each run took about
+   7 minutes of CPU. The pump bench now runs the decoder RTL through
+   d_cosim, as the switching benches do, in under 2 minutes. The function
+   bench keeps the gates with ``trtol=1``.
+
+XSPICE tightens the whole circuit
+   Once an XSPICE device is in the deck, ngspice drops trtol to 1 for the
+   whole circuit, which doubled the time points of each carrier burst. The
+   switching benches set ``xtrtol=10`` (switching times within 2 ns of those
+   at 1) and the pump bench ``xtrtol=7``, the default trtol.
 
 Switching bench over its CPU budget
    The first run with real cells took more than 7 minutes of CPU at tt.

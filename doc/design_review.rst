@@ -6,7 +6,12 @@ specification and the plan. Each finding below was worked through a concrete
 case. The table gives the fix and the test or run that now covers it. A
 second reading of the plan added findings C1 to C4. C1 to C3 were checked by
 the shortest simulation that shows each one, and C4 by reading the ports and
-the decoder.
+the decoder. The review of the first cut added R7 to R15, and X1 is the
+crossed-corner run that the specification's ranges call for.
+
+Figures named "full run" come from ``signoff run signoff/semita_switch.toml``
+on the commit that closes R7 to R15, with the transmit arm extracted from its
+layout and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +67,8 @@ the decoder.
      - A diode clamp holds VNEG at -1.73 V worst over the five corners. The
        stress bench prints the off-device voltages with VNEG at -1.75 V into
        3:1.
-     - Rows rail_clamp (met), stress_gate_drain (2.06 V) and
-       stress_body_drain (2.17 V) against 1.95 V. Open, in the pending list.
+     - Superseded by R7 and R11: the clamp is gone, and the rows
+       stress_gate_drain and stress_body_drain are met at -1.65 V. Closed.
    * - R6
      - At start-up the core n+ drains forward-bias their p-wells, and the
        parasitic npn draws current that BSIM4 does not show.
@@ -78,8 +83,8 @@ the decoder.
      - medium
      - Row rail_extremes takes ss and ff parts to all four supply and
        temperature extremes. A limit that follows no threshold is not built.
-     - Row rail_extremes: -1.81 V at ss, 1.98 V, -20 C. Open, in the pending
-       list.
+     - Row rail_extremes, now on the regulated rail (R7): met, see R7.
+       Closed.
    * - C2
      - Benches that start the reservoir at -1.35 V switch the level shifters
        at a weaker rail than they meet in use.
@@ -97,8 +102,9 @@ the decoder.
      - The stress bench holds VNEG at -1.75 V, and the project's rows
        stress_gate_drain and stress_body_drain hold the result to 1.95 V.
        At -1.65 V the gate-drain figure is 1.95 to 1.96 V.
-     - Stress bench at every corner: 2.06 V and 2.17 V. Open, in the pending
-       list.
+     - Superseded by R11: the stress bench runs at -1.65 V, the deepest
+       instantaneous rail that the rail rows allow, and both rows are met.
+       Closed.
    * - C4
      - The plan did not say whether CLK may stop in TERM. If it stops three
        edges after a MODE change, the antenna stays unterminated and VNEG
@@ -108,3 +114,96 @@ the decoder.
        change takes effect, and that TX waits for VNEG after power-up or a
        stopped clock.
      - README, Ports. No bench stops the clock. Closed by the stated rule.
+   * - R7
+     - The diode clamp follows MOS thresholds: an ss part at 1.98 V and
+       -20 C settled at -1.81 V, and the off devices saw 2.06 V gate-drain and
+       2.17 V body-drain.
+     - high
+     - Rail regulator (xschem/rail_regulator.sch): a 1.25 V reference from a
+       pnp VBE and a 1:24 PTAT difference, a res_high_po divider compensated
+       by MIM capacitors across both legs, a clocked comparator that gates the
+       pump's drive. The arm change that opened the window was the body
+       bootstrap (a MIM capacitor from each body to its drain and source);
+       three devices a stack stayed enough (design notes, Bodies lagging the
+       RF).
+     - Rows rail_settled at the five corners and rail_extremes and
+       rail_extremes_ff at ss with 1.98 V and ff with 1.62 V, both
+       temperature ends (rail bench): -1.475 to -1.490 V in the full run.
+       Stress rows met (R11). Closed.
+   * - R8
+     - With the MODE bits 260 ns apart, TERM to ISO made TX for 250 ns.
+     - medium
+     - The decoder makes a mode only after the synchronised mode has held on
+       three clocks in a row; the port table allows 400 ns of skew.
+     - Switching benches with the three-sample decoder: 1.33 us worst into RX
+       (switching_rx) in the full run, against 2 us. The logic-bench cases
+       with the bits one and 1.6 clocks apart wait for the logic bench
+       (pending). Closed for the transistors.
+   * - R9
+     - In CI on a second eight-core machine the switching runs hit their
+       20-minute limit and .ci/run took 48 minutes.
+     - high
+     - Switching split into switching (into TX) and switching_rx, each with
+       the carrier held only until the envelope settles; pump bench on the
+       decoder RTL; rail mismatch on a short step bench (rail_step); supply
+       current from one burst and its skip (benches/supply.ctl).
+     - README, CPU tables, measured in a whole .ci/run. Closed if that run
+       stays under 30 minutes there; see the README for the figures.
+   * - R10
+     - A mode change's droop did not fit the rail window.
+     - high
+     - The settled rail and the droop are judged apart; the regulator's
+       comparator offset is about 4 mV sigma referred to VNEG.
+     - Rows rail_after_term (-1.351 V worst at ff_cold, against -1.25 V) and
+       rail_after_term_mismatch (20 samples at ff, 1.62 V, 85 C). rf_small and
+       harmonics run once at -1.25 V (outside CI, on copies of the decks):
+       1.06 dB loss and 37.8 dB isolation worst (ss_hot), H2 -76.8 dBc and H3
+       -75.9 dBc worst (ss_hot). Closed.
+   * - R11
+     - The deep end of the window overstressed the off devices.
+     - medium
+     - Body bootstrap (R7); the stress bench runs at -1.65 V, the deepest
+       instantaneous rail that the rail rows allow, stated once in the deck.
+     - Rows stress_gate_drain 1.911 V and stress_body_drain 1.918 V worst,
+       against 1.95 V, on the extracted transmit arm (full run). Rows
+       rail_deepest, rail_deepest_mismatch and rail_deepest_startup hold the
+       rail at or above -1.65 V. Closed.
+   * - R12
+     - An uncompensated divider rang after a droop.
+     - medium
+     - MIM capacitors across both legs of the divider, each at least five
+       times the leg's poly capacitance.
+     - Rail bench vneg_min_v and vneg_max_v over the skip cycles and the
+       step; regulator bench ripple over three skip cycles. Closed.
+   * - R13
+     - The revised plan's CPU reached about 26 minutes on eight cores.
+     - medium
+     - Mismatch only at the window's two ends, on the short rail_step bench;
+       faults aimed at the shifter bench (1.2 s a run); the carrier benches
+       timed with the extracted arm, whose fingers are merged.
+     - As R9. Closed with R9.
+   * - R14
+     - A pump and regulator loaded only by 0.2 uA showed no droop.
+     - medium
+     - Rail bench on semita_core with its five shifters and three arms, one
+       TERM to TX step.
+     - Rail bench at every corner and extreme. Closed.
+   * - R15
+     - At ss_cold the first cut made TX at 2.25 us with VNEG at -0.1 V.
+     - high
+     - The regulator reports the rail ready (set at -1.40 V, cleared at
+       -1.10 V, read on the clock and passed on while the clock is low), and
+       the decoder holds TERM until then.
+     - Row rail_at_make in the pump bench: VNEG at the TX make edge -1.370 V
+       worst (ss_hot) against -1.30 V. The logic-bench case with ready
+       withheld waits for the logic bench (pending). Closed for the
+       transistors.
+   * - X1
+     - The locked corners never pair slow transistors with high supply or
+       fast ones with low supply, nor either with the other passive corner.
+     - medium
+     - Each block's shortest bench run once at four crossings (Crossed
+       corners document). The function bench's start failed at ff with res
+       and cap high and was mended.
+     - Crossed corners document; signoff/semita_switch_crossed.toml keeps
+       the passive crossings as rows in CI. Closed.
