@@ -158,6 +158,29 @@ Rail made TX too early
    -1.40 V (RS1 354 um, RS2 1683 um, the clear tap still -1.10 V). The make
    edge then comes at -1.370 V worst (ss_hot), 70 mV inside the row.
 
+RAIL_OK dropped in a mode change
+   With the ready threshold at -1.40 V, the TERM to TX droop (to about
+   -1.36 V) crosses it. The ready latch was cleared by either comparator's
+   "not ready" side, and a dip of ok re-enabled the set comparator, which
+   then cleared the latch during the droop: the switching bench at ff_cold
+   saw RAIL_OK fall at the make edge, against the rule that a droop never
+   drops it. Now only the set comparator's "ready" side sets the latch and
+   only the clear comparator's "not ready" side (above -1.10 V) clears it;
+   the other two outputs keep their gate load but drive nothing. The clear
+   comparator runs on every clock, so that a dip of ok can no longer reset
+   it in the middle of a decision. RAIL_OK passes through a latch that is
+   open only while CLK is low, so that nothing the comparators do just after
+   the rising edge reaches the decoder on that edge.
+
+Ready latch flipped between time points
+   In the switching bench at tt (10 ns maximum step, xtrtol 10) the ready
+   latch, built of minimum devices, flipped at a clock edge with every input
+   still at rest, and RAIL_OK followed while CLK was rising. No device drives
+   the latch there; ngspice's step across the edge landed in the other
+   state. A 50 fF MIM capacitor on each side of the latch (5 um by 5 um)
+   holds it, and all switching runs at tt and ff_cold then kept RAIL_OK
+   high.
+
 Operating point of the whole core at ff and -20 C
    With VNEG held by ``.ic`` at -1.47 V, the operating point of the core
    failed at ff_cold, with or without node sets on the latches and the pump,
