@@ -3,17 +3,23 @@
 semita-switch is a single-pole, three-way antenna switch macro for the 2.45 GHz radio of a wearable
 health patch, on SKY130. It connects the antenna pad ANT to the transmit port TX, to the receive port
 RX, or to a trimmed 50 ohm termination while the radio sleeps. Every arm is a stack of three
-nfet_01v8 devices, each in its own p-well inside a deep n-well. An on stack has its gates at VDD and
-its bodies at VSS, and an off stack has both at the negative rail VNEG. A cross-coupled charge pump
-makes VNEG from the 4 MHz radio clock, five latch-type level shifters in g5v0d10v5 devices drive the
+nfet_01v8 devices, each in its own p-well inside a deep n-well, with MIM capacitors that bootstrap
+each body to its drain and source so that the bodies follow the RF as the gates do. An on stack has
+its gates at VDD and its bodies at VSS, and an off stack has both at the negative rail VNEG. A
+cross-coupled charge pump makes VNEG from the 4 MHz radio clock, and a rail regulator (a VBE-based
+reference, a compensated divider and clocked comparators) skips its drive to hold VNEG near -1.5 V
+and reports when the rail is ready. Five latch-type level shifters in g5v0d10v5 devices drive the
 gate and body lines, and a small decoder changes modes break-before-make.
 
 ```
-   CLK ──► clkbuf ──┬──────────────────────────────► charge_pump ──► VNEG (reservoir, clamp)
-   RST_N ───────────┤                                                       │
-   MODE[1:0] ───────┴─► decoder ──► 5 enables ──► level_shifter x5 ◄────────┘
-                        (sky130_fd_sc_hd)            │ gate and body lines
-                                                     ▼
+   CLK ──► clkbuf ──┬──────────────────────────► rail_regulator ──pump_on──► charge_pump ──► VNEG
+   RST_N ───────────┤                                 │ RAIL_OK                                 │
+   MODE[1:0] ───────┴─► decoder ◄─────────────────────┘                                         │
+                        │ 5 enables                                                             │
+                        ▼                                                                       │
+                   level_shifter x5 ◄───────────────────────────────────────────────────────────┘
+                        │ gate and body lines
+                        ▼
       TX ──[tx series]──┬──────────── ANT ────────────┬──[rx series]── RX
                         │                │            │
                   [tx shunt]       [term series]   [rx shunt]
@@ -23,53 +29,72 @@ gate and body lines, and a small decoder changes modes break-before-make.
 
 ## Results
 
-Every figure below is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot,
-ff_cold, ff_hot), from `signoff run signoff/semita_switch.toml`. All of them are simulated on the
-schematic, because no block is drawn yet. The transmit rows of the specification ask for the
-extracted transmit arm, which is still to come.
+Every figure is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` inside the
+whole `.ci/run` of the commit that carries this README. The transmit arm is simulated from its
+extracted layout (capacitance only) in every bench; every other block from its schematic. Rows
+marked "own" are the project's, in signoff/semita_switch.toml; the rest are the specification's.
 
-| row | limit | worst | corner | status |
-|---|---|---|---|---|
-| TX insertion loss, 2.45 GHz | at most 1.5 dB | 0.74 dB | ss_hot | met |
-| TX to RX isolation, TX on | at least 25 dB | 45.4 dB | ss_hot | met |
-| second harmonic, +10 dBm | at most -45 dBc | -71.3 dBc | ff_cold | met |
-| third harmonic, +10 dBm (stretch) | at most -55 dBc | -76.1 dBc | ss_hot | met |
-| termination after trim, nine supply and temperature points | 46 to 54 ohm | 46.92 to 52.94 ohm | ff_cold | met |
-| the same, 20 mismatch samples at tt | 46 to 54 ohm | 46.78 to 52.77 ohm | tt | met |
-| termination before trim (stretch, reported) | 46 to 54 ohm | 42.1 to 55.8 ohm | ff_cold | missed |
-| return loss after trim (stretch) | at least 25 dB | 13.1 dB | ff_cold | missed |
-| switching time, MODE edge to 90% envelope | at most 2 us | 1.10 us | ss_hot | met |
-| VNEG with 0.2 uA added load | at most -1.35 V | -1.50 V | ss_hot | met |
-| VNEG start-up to -1.35 V | at most 100 us | 30.1 us | ss_cold | met |
-| supply current, TX mode, tt | at most 10 uA | 4.30 uA | tt | met |
-| modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | met |
-| VNEG no deeper than the clamp limit (own row) | at least -1.75 V | -1.73 V | ff_cold | met |
-| VNEG of ss and ff parts at every supply and temperature extreme (own row) | -1.75 to -1.35 V | -1.81 V | ss, 1.98 V, -20 C | missed |
-| off-device gate-drain voltage, VNEG -1.75 V, 3:1 (own row) | at most 1.95 V | 2.06 V | ff_hot | missed |
-| off-device body-drain voltage, VNEG -1.75 V, 3:1 (own row) | at most 1.95 V | 2.17 V | ff_cold | missed |
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| TX insertion loss, 2.45 GHz | at most 1.5 dB | 1.06 dB | ss_hot | extracted TX arm | met |
+| TX to RX isolation, TX on | at least 25 dB | 37.8 dB | ss_hot | extracted TX arm | met |
+| second harmonic, +10 dBm | at most -45 dBc | -76.4 dBc | ss_hot | extracted TX arm | met |
+| third harmonic, +10 dBm (stretch) | at most -55 dBc | -76.0 dBc | ss_hot | extracted TX arm | met |
+| termination after trim, nine supply and temperature points | 46 to 54 ohm | 46.88 to 52.88 ohm | ff_cold | schematic | met |
+| the same, 20 mismatch samples at tt | 46 to 54 ohm | 46.71 to 52.89 ohm | tt | schematic | met |
+| termination before trim (stretch, reported) | 46 to 54 ohm | 42.0 to 55.8 ohm | ff_cold | schematic | missed |
+| return loss after trim (stretch) | at least 25 dB | 11.3 dB | ff_cold | schematic | missed |
+| switching time into TX, MODE edge to 90% envelope | at most 2 us | 1.62 us | ss_hot | extracted TX arm | met |
+| switching time into RX (own) | at most 2 us | 1.33 us | ss_hot | extracted TX arm | met |
+| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.509 V | ss_hot | extracted TX arm | met |
+| VNEG start-up to -1.35 V | at most 100 us | 30.4 us | ss_cold | extracted TX arm | met |
+| supply current, TX mode | at most 10 uA | 1.91 uA | tt | extracted TX arm | met |
+| modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | extracted TX arm | met |
+| off-device gate-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.911 V | ff_hot | extracted TX arm | met |
+| off-device body-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.918 V | ff_cold | extracted TX arm | met |
+| settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.475 to -1.490 V | ff, 1.62 V, 85 C | extracted TX arm | met |
+| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.534 / -1.542 / -1.553 V | ff_cold / ff_cold / tt | extracted TX arm | met |
+| rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.351 / -1.322 V | ff_cold / ff, 1.62 V, 85 C | extracted TX arm | met |
+| rail at the TX make edge after power-up (own) | at most -1.30 V | -1.370 V | ss_hot | extracted TX arm | met |
+| reference start-up from 0 V (own) | at most 50 us | 16.9 us | ss_cold | schematic | met |
+| regulator current, tt (own) | at most 0.8 uA | 0.67 uA | tt | schematic | met |
+| level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
+| level shifter delay (own) | at most 50 ns | 8.0 ns | ss_hot | schematic | met |
+| transmit arm alone, insertion loss (signoff/tx_arm.toml) | at most 1.5 dB | 0.65 dB | ss_hot | extracted | met |
 
-The real-number model, the decoder's logic bench, reset test and flow, the transmit arm's layout,
-the planted faults and the datasheet are not built yet. Every row that is missed or not yet
-measured is listed with its reason in `signoff/pending`.
+At the rail that the rail_after_term row allows (-1.25 V), rf_small and harmonics were run once
+outside CI on copies of their decks: 1.06 dB loss and 37.8 dB isolation at ss_hot, H2 -76.8 dBc and
+H3 -75.9 dBc. The crossed corners (ss with 1.98 V and -20 C, ff with 1.62 V and 85 C, and each MOS
+corner with the other passive corner) are recorded in doc/crossings.rst; the passive crossings stay in
+CI as signoff/semita_switch_crossed.toml. The regulator draws 0.87 to 0.97 uA at 85 C, over the
+0.8 uA that its typical row sets; the insertion loss at ss_hot (1.06 dB) is over the 1.0 dB budget
+of the plan, inside the specification's 1.5 dB.
+
+The real-number model, the decoder's logic bench, reset test and flow, two of the four planted
+faults and the datasheet are not built yet. Every row that is missed or not yet measured is listed
+with its reason in `signoff/pending`.
 
 ## Commands
 
 ```
-make          # netlist the leaves, build the decoder, run every bench at tt
+make          # netlist the leaves, build the decoder, draw and extract the transmit arm, run every bench at tt
 make check    # run the tests, then signoff run on each configuration in signoff/
+make layout   # draw the transmit arm into build/layout
+make trim     # the production trim over the five corners and 20 mismatch samples, into doc/trim_record.csv
 ```
 
-`make test` runs the tests of the trim reading and of the benches' measurement code on their own.
-`make trim` runs the production trim over the five corners and 20 mismatch samples at each and
-records every result in `doc/trim_record.csv`.
+`make test` runs the tests of the trim reading, of the benches' measurement code and of the finger
+merge on their own. `make layout-png` redraws doc/tx_arm_layout.png with KLayout.
 
 ## Tools
 
-The build needs ngspice 45, xschem, Yosys with read_slang, OpenROAD, Icarus Verilog, Python 3 and
-the sky130A PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Continuous integration runs
-`.ci/run`, which installs its Debian packages, calls `make check` and prints `signoff/pending`.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+The build needs ngspice 45, xschem, Magic, Netgen, Yosys with read_slang, OpenROAD, Icarus Verilog,
+Python 3 with NumPy, KLayout for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the
+sign-off tool `signoff`. Continuous integration runs `.ci/run`, which installs its Debian packages,
+calls `make check` and prints `signoff/pending`. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
 
 ## Ports
 
@@ -79,17 +104,21 @@ means that everything that failed is on the pending list.
 | TX | RF in | from the power amplifier, 50 ohm |
 | RX | RF out | to the low-noise amplifier, 50 ohm |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
-| CLK | in | 4 MHz radio clock for the decoder and the pump |
+| CLK | in | 4 MHz radio clock for the decoder, the pump and the regulator |
 | RST_N | in | asynchronous reset, active low, forces TERM |
-| MODE[1:0] | in | 00 TERM, 01 TX, 10 RX, 11 ISO, asynchronous to CLK |
+| MODE[1:0] | in | 00 TERM, 01 TX, 10 RX, 11 ISO, asynchronous to CLK; the two bits must change within 400 ns of each other |
 | TRIM[3:0] | in | termination code, static, set by the production trim |
-| VNEG | out | negative rail, brought out for test only |
+| VNEG | out | regulated negative rail, about -1.5 V, brought out for test only |
+| (internal) RAIL_OK | regulator to decoder | VNEG ready: set below about -1.40 V, cleared above about -1.10 V, read on the clock |
 
 CLK must keep running in every mode, TERM included, because the decoder makes each mode on clock
-edges and the pump holds VNEG. A MODE change takes effect on the fourth rising CLK edge after it (the
-fifth when the two bits are caught on different edges). After power-up, or if the clock was stopped,
-you must wait for VNEG to settle before TX carries power: start-up to -1.35 V takes about 30 us on the
-schematic at ss_cold (limit 100 us).
+edges and the pump holds VNEG. After a MODE change the decoder breaks to ISO at once and makes the new
+mode only when the synchronised mode has held on three clocks in a row: on the fifth rising CLK edge
+after the change when both bits are caught on the same edge, the sixth when they are caught on
+adjacent edges, and no later than the seventh with the bits 400 ns apart. No other mode appears in
+between. After power-up, or after the clock was stopped long enough for VNEG to decay, the decoder
+holds TERM, whatever MODE asks, until the regulator reports the rail ready: the pump bench makes TX
+17 to 37 us after the first clock edge (ff_hot and ss_cold), with VNEG at -1.37 V or deeper.
 
 | mode | tx series | tx shunt | rx series | rx shunt | term series |
 |---|---|---|---|---|---|
@@ -101,38 +130,42 @@ schematic at ss_cold (limit 100 us).
 ## Testbenches and CPU
 
 Each bench is a plain ngspice deck in `benches/`, except the trim, which is a command
-(`scripts/trim.py`) that writes its own decks. The CPU time is that of one run at tt on the first
-cut, measured with `/usr/bin/time` around `signoff sim ... BENCH --corner tt --samples 0 -j 1`. The pump
-figure is the duration of its tt run alone, because the same call also runs the points of the
-rail_extremes row.
+(`scripts/trim.py`) that writes its own decks. The seconds are wall-clock seconds of each run inside
+the whole `.ci/run` named under Results, with eight runs at a time.
 
-| bench | instance | prints | CPU at tt |
-|---|---|---|---|
-| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 1.4 s |
-| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 17 s |
-| stress | semita_core, +10 dBm into 3:1, VNEG -1.75 V | vgd_max_v, vbd_max_v | 14 s |
-| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 10 s |
-| switching | semita_switch, decoder RTL through d_cosim | t_switch_us, six transitions | 286 s |
-| pump | semita_switch, TX, from 0 V | vneg_v, startup_us, istart_ua | 182 s |
-| idd | semita_switch, TX, settled VNEG | idd_ua | 67 s |
-| function | semita_switch, decoder gates, 245 MHz probes | modes_ok | 196 s |
+CPU_TABLE
 
-The switching bench gates its carrier on from 100 ns before each make edge until the envelope has
-settled, and runs the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
-hundred devices. The function and switching benches start the reservoir at the settled rail of the
-pump bench for their supply, because a latch that flips at a weaker rail could stick at the real
-one. In CI on eight cores, the spec check of `signoff run` takes about 13 minutes, and the whole of
-`.ci/run` about 18 minutes.
+The runs of the whole configuration, faults included:
+
+RUNS_TABLE
+
+The switching benches gate the carrier on from 100 ns before each make edge until the envelope has
+settled, and run the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
+hundred devices; the pump bench runs the RTL too. The function and idd benches keep the decoder's
+gates. Benches that start the reservoir near the regulated rail hold it through a switch for the
+operating point and let a failed operating point run 500 us as a transient one, so that the
+reference and the compensated divider settle. Magic lists each of the transmit arm's 216 fingers as
+a device; `make extract` merges parallel fingers into 12 devices with m, which halves the time of
+every bench that holds the arm and gives the same figures.
+
+## Layout
+
+layout/tx_arm.tcl draws the transmit arm in Magic: both stacks with their resistors, MIM capacitors
+and deep n-wells, the devices of a stack alike, side by side and in one orientation.
+signoff/tx_arm.toml checks it (DRC, LVS, a capacitance-only extraction and the arm's loss alone).
+
+![transmit arm layout](doc/tx_arm_layout.png)
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: tx_arm, rx_arm, term_arm, level_shifter, charge_pump |
+| `xschem/` | leaf cells: tx_arm, rx_arm, term_arm, level_shifter, charge_pump, rail_regulator |
 | `spice/` | semita_core and semita_switch, the decoder's d_cosim wrapper |
 | `rtl/` | decoder |
+| `layout/` | Magic script of the transmit arm |
 | `benches/` | testbenches and their shared measurement code |
-| `scripts/` | decoder build, trim procedure and sweep |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, trim record |
+| `scripts/` | decoder build, trim procedure and sweep, finger merge, layout picture |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, crossed corners, trim record, layout picture |
