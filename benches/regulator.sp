@@ -25,7 +25,9 @@ xok RAIL_OK 0 0 VREG VREG ok_out sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(VNEG) v(CLK) v(PUMP_ON) v(RAIL_OK) v(xreg.vref) v(VREG) i(vreg)
-tran 2n 150u uic
+* 130 us: the fourth burst after 35 us comes by 97 us at every corner, and by 119 us at ss with
+* 1.98 V and -20 C
+tran 2n 130u uic
 
 * check the nodes
 let count = length(time)

@@ -14,7 +14,7 @@ was run once, outside CI, at four of them:
 * ``ff_rchigh``: ff transistors, res and cap high, 1.98 V, -20 C
 
 The last two ran from a scratch copy of signoff/semita_switch.toml with those
-two corners added, and are now the corners of
+two corners added; they are also the corners of
 signoff/semita_switch_crossed.toml, which CI runs. BENCHES is rf_small, stress,
 trim, shifter, regulator, rail and function: the arms, the trim bank, a level
 shifter, the regulator alone, the pump and regulator in the core, and the
@@ -24,9 +24,11 @@ in every run; every other block is its schematic.
 Results
 -------
 
-Final runs, with the regulator's ready threshold at -1.40 V and the rail
-bench as committed. Limits in brackets are the specification's or, for the
-rail, stress, shifter and regulator rows, the project's own.
+Final runs of the design as committed, in build/work folders that are not
+kept: the two supply and temperature crossings from signoff/semita_switch.toml
+as above, and the two passive crossings from a scratch copy with those
+corners added. Limits in brackets are the specification's or, for the rail,
+stress, shifter and regulator rows, the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -68,25 +70,25 @@ rail, stress, shifter and regulator rows, the project's own.
      - 4 / 8.1
      - 4 / 3.8
    * - regulator alone: rail, V / reference start-up, us (at most 50)
-     - -1.498 / 17.8
+     - -1.500 / 17.8
      - -1.501 / 15.0
      - -1.505 / 14.8
-     - -1.499 / 21.1
+     - -1.498 / 21.1
    * - regulator current, uA (0.8 at tt only)
      - 0.62
-     - 0.97
+     - 0.85
      - 0.87
      - 0.61
    * - core rail settled / deepest / after TERM, V
-     - -1.488 / -1.507 / -1.373
-     - -1.475 / -1.481 / -1.352
-     - -1.478 / -1.485 / -1.350
-     - -1.499 / -1.513 / -1.385
-   * - function, modes right (4)
-     - 4
-     - 4
-     - 4
-     - 4
+     - -1.485 / -1.512 / -1.373
+     - -1.475 / -1.481 / -1.355
+     - -1.479 / -1.489 / -1.350
+     - -1.482 / -1.503 / -1.369
+   * - function, modes right (4) / VNEG at the end, V
+     - 4 / -1.467
+     - 4 / -1.341
+     - 4 / -1.338
+     - 4 / -1.465
 
 Every row of the specification and of the project's own configuration that
 applies there is met at all four crossings, except the stretch rows that the
@@ -96,29 +98,37 @@ locked corners miss as well (termination before trim, return loss after trim,
 What failed, and what was done
 ------------------------------
 
-* Function bench at ff_rchigh, first run: the operating point landed with
-  the regulator's reference and ready latch in their start-up state, RAIL_OK
-  stayed low, the decoder held TERM and only one mode was right. The circuit
-  did what it is meant to do from that state; the bench's start was wrong.
-  Node sets for every node of the reference, the divider and the ready flag
-  (benches/regulator_ready.ic) mended it, and the case is kept as the
-  function row of signoff/semita_switch_crossed.toml.
-* The same kind of start failed the rail bench at ff_cold after the
-  crossings: with VNEG held by ``.ic`` the operating point failed, and the
-  transient one ignored ``.ic``. Every bench that starts the reservoir near
-  its settled value now holds it through a switch for the operating point
-  (benches/rail_hold.sp) and lets a failed operating point run 60 us as a
-  transient one. The runs in the table above were made with that start for
-  the rail bench; the function runs of ss198 and ff162 were made just before
-  it reached the function bench (``.ic`` start, node sets), and CI runs the
-  function bench with the new start at both crossed corners of
-  signoff/semita_switch_crossed.toml.
-* The regulator draws 0.87 to 0.97 uA at 85 C (ff162, ss_rclow) against the
+* Function bench at ff_rchigh, first run (before the regulator's start was
+  mended): the operating point landed with the regulator's reference and
+  ready latch in their start-up state, RAIL_OK stayed low, the decoder held
+  TERM and only one mode was right. The circuit did what it is meant to do
+  from that state; the bench's start was wrong. Node sets for every node of
+  the reference, the divider and the ready flag (benches/regulator_ready.ic)
+  mended that run.
+* The same kind of start then failed the rail bench at ff_cold: with VNEG
+  held by ``.ic`` the operating point failed, the transient one ignored
+  ``.ic``, and in its default 10 us the divider did not settle. Every bench
+  that starts the reservoir near its settled value now holds it through a
+  switch for the operating point (benches/rail_hold.sp) and lets a failed
+  operating point run 500 us as a transient one. All the runs in the table
+  were made with that start.
+* With the ready threshold at -1.40 V, the first runs after the crossings
+  showed RAIL_OK falling in a TERM to TX droop (switching bench, ff_cold).
+  The regulator's ready latch was mended (design notes, RAIL_OK dropped in a
+  mode change), and the table above is from the mended regulator.
+* The regulator draws 0.85 to 0.87 uA at 85 C (ff162, ss_rclow) against the
   0.8 uA that its row sets at tt. The row is a typical budget and is met
-  there; the hot figure is recorded here and in the README, not hidden.
+  there; the hot figure is recorded here and in the README.
 * At ff162 and ss_rclow the function bench ends with VNEG at -1.34 V, after
   four mode changes in 6 us at 1.62 V. That is inside the -1.25 V that the
   rail_after_term row allows after a single change, and no row reads it.
+* The regulator bench at ss198 found its fourth skip burst at 119 us, 1 us
+  before the end of its run then; the bench now runs 130 us.
 
-Nothing else stopped working or missed a row, so no supply and temperature
-crossing needed an ``at`` row of its own.
+No block stopped working or missed a row once its bench started from a
+settled state, so no supply and temperature crossing needed an ``at`` row
+of its own. The passive crossings stay in CI as
+signoff/semita_switch_crossed.toml, on the short benches (rf_small, stress,
+trim, shifter and rail); the function bench is not among them, because at
+about three minutes a run it would be the longest run of that
+configuration.

@@ -152,8 +152,13 @@ layout and every other block on its schematic.
    * - R10
      - A mode change's droop did not fit the rail window.
      - high
-     - The settled rail and the droop are judged apart; the regulator's
-       comparator offset is about 4 mV sigma referred to VNEG.
+     - The settled rail and the droop are judged apart. The regulation
+       comparator has a preamplifier with 16 um long input devices, sized
+       for about 0.7 mV sigma at the divider tap, 1.3 mV referred to VNEG;
+       that share was not separated in a run. The whole rail's spread on 20
+       mismatch samples (reference, divider, comparators and pump together)
+       is 18.5 mV sigma in the deepest rail at ff_cold and 12.4 mV at ff,
+       1.62 V, 85 C (rail_step bench).
      - Rows rail_after_term (-1.351 V worst at ff_cold, against -1.25 V) and
        rail_after_term_mismatch (20 samples at ff, 1.62 V, 85 C). rf_small and
        harmonics run once at -1.25 V (outside CI, on copies of the decks):
@@ -204,6 +209,8 @@ layout and every other block on its schematic.
      - medium
      - Each block's shortest bench run once at four crossings (Crossed
        corners document). The function bench's start failed at ff with res
-       and cap high and was mended.
-     - Crossed corners document; signoff/semita_switch_crossed.toml keeps
-       the passive crossings as rows in CI. Closed.
+       and cap high and was mended; no block missed a row once its bench
+       started from a settled state.
+     - Crossed corners document: every row met at all four crossings.
+       signoff/semita_switch_crossed.toml keeps the passive crossings as
+       rows in CI on the short benches. Closed.
