@@ -10,8 +10,8 @@ the decoder. The review of the first cut added R7 to R15, and X1 is the
 crossed-corner run that the specification's ranges call for.
 
 Figures named "full run" come from ``signoff run signoff/semita_switch.toml``
-on the commit that closes R7 to R15, with the transmit arm extracted from its
-layout and every other block on its schematic.
+inside the .ci/run of a fresh clone of commit 48e039b, with the transmit arm
+extracted from its layout and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +128,16 @@ layout and every other block on its schematic.
        RF).
      - Rows rail_settled at the five corners and rail_extremes and
        rail_extremes_ff at ss with 1.98 V and ff with 1.62 V, both
-       temperature ends (rail bench): -1.475 to -1.490 V in the full run.
+       temperature ends (rail bench): -1.475 to -1.485 V in the full run.
        Stress rows met (R11). Closed.
    * - R8
      - With the MODE bits 260 ns apart, TERM to ISO made TX for 250 ns.
      - medium
      - The decoder makes a mode only after the synchronised mode has held on
        three clocks in a row; the port table allows 400 ns of skew.
-     - Switching benches with the three-sample decoder: 1.33 us worst into RX
-       (switching_rx) in the full run, against 2 us. The logic-bench cases
+     - Switching benches with the three-sample decoder, full run: 1.62 us
+       worst into TX (bits caught on adjacent edges) and 1.33 us into RX,
+       against 2 us. The logic-bench cases
        with the bits one and 1.6 clocks apart wait for the logic bench
        (pending). Closed for the transistors.
    * - R9
@@ -147,8 +148,11 @@ layout and every other block on its schematic.
        the carrier held only until the envelope settles; pump bench on the
        decoder RTL; rail mismatch on a short step bench (rail_step); supply
        current from one burst and its skip (benches/supply.ctl).
-     - README, CPU tables, measured in a whole .ci/run. Closed if that run
-       stays under 30 minutes there; see the README for the figures.
+     - README, CPU tables, measured in a whole .ci/run in a fresh clone:
+       12 min 26 s on eight cores here, the longest run 119 s (pump), so
+       about 23 minutes and under 4 minutes a run at 1.85 times slower.
+       Closed for this machine; the second machine was not available to
+       rerun on.
    * - R10
      - A mode change's droop did not fit the rail window.
      - high
@@ -159,8 +163,9 @@ layout and every other block on its schematic.
        mismatch samples (reference, divider, comparators and pump together)
        is 18.5 mV sigma in the deepest rail at ff_cold and 12.4 mV at ff,
        1.62 V, 85 C (rail_step bench).
-     - Rows rail_after_term (-1.351 V worst at ff_cold, against -1.25 V) and
-       rail_after_term_mismatch (20 samples at ff, 1.62 V, 85 C). rf_small and
+     - Rows rail_after_term (-1.345 V worst at ff_cold, against -1.25 V) and
+       rail_after_term_mismatch (-1.320 V worst on 20 samples at ff, 1.62 V,
+       85 C), full run. rf_small and
        harmonics run once at -1.25 V (outside CI, on copies of the decks):
        1.06 dB loss and 37.8 dB isolation worst (ss_hot), H2 -76.8 dBc and H3
        -75.9 dBc worst (ss_hot). Closed.

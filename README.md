@@ -30,8 +30,9 @@ gate and body lines, and a small decoder changes modes break-before-make.
 ## Results
 
 Every figure is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` inside the
-whole `.ci/run` of the commit that carries this README. The transmit arm is simulated from its
+ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` inside one
+whole `.ci/run` in a fresh clone of commit 48e039b (the CI run named below; the commits after it
+change only documents). The transmit arm is simulated from its
 extracted layout (capacitance only) in every bench; every other block from its schematic. Rows
 marked "own" are the project's, in signoff/semita_switch.toml; the rest are the specification's.
 
@@ -41,24 +42,24 @@ marked "own" are the project's, in signoff/semita_switch.toml; the rest are the 
 | TX to RX isolation, TX on | at least 25 dB | 37.8 dB | ss_hot | extracted TX arm | met |
 | second harmonic, +10 dBm | at most -45 dBc | -76.4 dBc | ss_hot | extracted TX arm | met |
 | third harmonic, +10 dBm (stretch) | at most -55 dBc | -76.0 dBc | ss_hot | extracted TX arm | met |
-| termination after trim, nine supply and temperature points | 46 to 54 ohm | 46.88 to 52.88 ohm | ff_cold | schematic | met |
-| the same, 20 mismatch samples at tt | 46 to 54 ohm | 46.71 to 52.89 ohm | tt | schematic | met |
-| termination before trim (stretch, reported) | 46 to 54 ohm | 42.0 to 55.8 ohm | ff_cold | schematic | missed |
-| return loss after trim (stretch) | at least 25 dB | 11.3 dB | ff_cold | schematic | missed |
+| termination after trim, nine supply and temperature points | 46 to 54 ohm | 46.88 to 52.88 ohm | ff_cold | extracted TX arm | met |
+| the same, 20 mismatch samples at tt | 46 to 54 ohm | 46.71 to 52.89 ohm | tt | extracted TX arm | met |
+| termination before trim (stretch, reported) | 46 to 54 ohm | 42.0 to 55.8 ohm | ff_cold | extracted TX arm | missed |
+| return loss after trim (stretch) | at least 25 dB | 11.3 dB | ff_cold | extracted TX arm | missed |
 | switching time into TX, MODE edge to 90% envelope | at most 2 us | 1.62 us | ss_hot | extracted TX arm | met |
 | switching time into RX (own) | at most 2 us | 1.33 us | ss_hot | extracted TX arm | met |
 | VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.509 V | ss_hot | extracted TX arm | met |
 | VNEG start-up to -1.35 V | at most 100 us | 30.4 us | ss_cold | extracted TX arm | met |
-| supply current, TX mode | at most 10 uA | 1.91 uA | tt | extracted TX arm | met |
+| supply current, TX mode | at most 10 uA | 1.93 uA | tt | extracted TX arm | met |
 | modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | extracted TX arm | met |
 | off-device gate-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.911 V | ff_hot | extracted TX arm | met |
 | off-device body-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.918 V | ff_cold | extracted TX arm | met |
-| settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.475 to -1.490 V | ff, 1.62 V, 85 C | extracted TX arm | met |
-| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.534 / -1.542 / -1.553 V | ff_cold / ff_cold / tt | extracted TX arm | met |
-| rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.351 / -1.322 V | ff_cold / ff, 1.62 V, 85 C | extracted TX arm | met |
+| settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.475 to -1.485 V | ff, 1.62 V, 85 C | extracted TX arm | met |
+| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.507 / -1.534 / -1.553 V | ff_hot / ff_cold / tt | extracted TX arm | met |
+| rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.345 / -1.320 V | ff_cold / ff, 1.62 V, 85 C | extracted TX arm | met |
 | rail at the TX make edge after power-up (own) | at most -1.30 V | -1.370 V | ss_hot | extracted TX arm | met |
 | reference start-up from 0 V (own) | at most 50 us | 16.9 us | ss_cold | schematic | met |
-| regulator current, tt (own) | at most 0.8 uA | 0.67 uA | tt | schematic | met |
+| regulator current, tt (own) | at most 0.8 uA | 0.68 uA | tt | schematic | met |
 | level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
 | level shifter delay (own) | at most 50 ns | 8.0 ns | ss_hot | schematic | met |
 | transmit arm alone, insertion loss (signoff/tx_arm.toml) | at most 1.5 dB | 0.65 dB | ss_hot | extracted | met |
@@ -67,9 +68,11 @@ At the rail that the rail_after_term row allows (-1.25 V), rf_small and harmonic
 outside CI on copies of their decks: 1.06 dB loss and 37.8 dB isolation at ss_hot, H2 -76.8 dBc and
 H3 -75.9 dBc. The crossed corners (ss with 1.98 V and -20 C, ff with 1.62 V and 85 C, and each MOS
 corner with the other passive corner) are recorded in doc/crossings.rst; the passive crossings stay in
-CI as signoff/semita_switch_crossed.toml. The regulator draws 0.87 to 0.97 uA at 85 C, over the
-0.8 uA that its typical row sets; the insertion loss at ss_hot (1.06 dB) is over the 1.0 dB budget
-of the plan, inside the specification's 1.5 dB.
+CI as signoff/semita_switch_crossed.toml. The regulator draws 0.85 to 0.99 uA at 85 C (the crossings,
+and `signoff sim` of the regulator bench at the five corners: 0.99 uA at ff_hot), over the 0.8 uA that
+its typical row sets. The insertion loss at ss_hot (1.06 dB) is over the 1.0 dB budget of the plan,
+inside the specification's 1.5 dB. The TERM to TX droop (125 to 135 mV from the settled rail in the rail bench) is over
+the plan's 0.1 V budget, inside the rail_after_term row.
 
 The real-number model, the decoder's logic bench, reset test and flow, two of the four planted
 faults and the datasheet are not built yet. Every row that is missed or not yet measured is listed
@@ -131,18 +134,47 @@ holds TERM, whatever MODE asks, until the regulator reports the rail ready: the 
 
 Each bench is a plain ngspice deck in `benches/`, except the trim, which is a command
 (`scripts/trim.py`) that writes its own decks. The seconds are wall-clock seconds of each run inside
-the whole `.ci/run` named under Results, with eight runs at a time.
+the whole `.ci/run` named under Results (a fresh clone of commit 48e039b with an empty HOME, eight
+runs at a time on an eight-core machine), read from the times of each run's files.
 
-CPU_TABLE
+| bench | instance | prints | runs | seconds a run, mean / longest | run-seconds |
+|---|---|---|---|---|---|
+| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 5 | 3 / 8 | 16 |
+| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 5 | 47 / 48 | 235 |
+| stress | semita_core, +10 dBm into 3:1, VNEG -1.65 V | vgd_max_v, vbd_max_v | 5 | 34 / 37 | 171 |
+| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 25 | 35 / 47 | 877 |
+| shifter | one level shifter into the term stack's lines, VNEG -1.65 V | flips_ok, delay_ns | 25 | 1 / 2 | 29 |
+| regulator | rail_regulator and charge_pump, supply from 0 V | ref_startup_us, vneg_v, vneg_min_v, vneg_max_v, skip_period_us, ireg_ua | 5 | 91 / 95 | 455 |
+| rail | semita_core, DC ports, TERM for 62 us, one TERM to TX step | vneg_v, vneg_min_v, vneg_max_v, vneg_exit_v | 9 | 48 / 56 | 429 |
+| rail_step | the same, step 10 us in | vneg_min_v, vneg_max_v, vneg_exit_v | 40 | 14 / 18 | 543 |
+| switching | semita_switch, decoder RTL through d_cosim, into TX | t_switch_us | 5 | 85 / 103 | 423 |
+| switching_rx | the same, into RX | t_switch_us | 5 | 71 / 80 | 355 |
+| pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 105 / 119 | 526 |
+| idd | semita_switch, decoder gates, TX | idd_ua | 1 | 107 / 107 | 107 |
+| function | semita_switch, decoder gates, 245 MHz probes | modes_ok | 5 | 120 / 140 | 601 |
 
 The runs of the whole configuration, faults included:
 
-RUNS_TABLE
+| configuration | runs | run-seconds | check time | verdict |
+|---|---|---|---|---|
+| signoff/semita_switch.toml, spec | 140 | 4766 | 634 s | SIGNOFF OPEN (the rows in signoff/pending) |
+| signoff/semita_switch.toml, fault (level shifter body pull-down to VSS, shifter bench) | 5 | | 3 s | caught by shifter_flips |
+| signoff/semita_switch_crossed.toml, spec | 10 | 287 | 63 s | SIGNOFF PASS |
+| signoff/tx_arm.toml, drc, lvs, pex, spec | 5 | 6 | 20 s | SIGNOFF PASS |
+| signoff/tx_arm.toml, fault (body resistors to the gate rail, layout) | 1 | | 7 s | caught by lvs |
+| whole .ci/run, build and tests included | | | 12 min 26 s | exit 0 |
+
+The whole run took 12 minutes 26 seconds and 84 CPU-minutes on this eight-core machine. On the second
+machine of the first cut's review, where a bench ran 1.85 times slower, that scales to about 23
+minutes; the longest run (pump, 119 s) to under 4 minutes, against the third of its 30 minutes.
 
 The switching benches gate the carrier on from 100 ns before each make edge until the envelope has
 settled, and run the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
 hundred devices; the pump bench runs the RTL too. The function and idd benches keep the decoder's
-gates. Benches that start the reservoir near the regulated rail hold it through a switch for the
+gates. The supply current comes from one pump burst and the skip after it (benches/supply.ctl,
+tested in tests/test_measurements.py): in a steady cycle the rail rises in the skip by what it fell
+over the burst, so the skip's slope gives the cycle, about 34 us in TX at tt, too long to run with
+the decoder's gates. Benches that start the reservoir near the regulated rail hold it through a switch for the
 operating point and let a failed operating point run 500 us as a transient one, so that the
 reference and the compensated divider settle. Magic lists each of the transmit arm's 216 fingers as
 a device; `make extract` merges parallel fingers into 12 devices with m, which halves the time of
