@@ -56,16 +56,7 @@ vtrim0 TRIM0 0 {vdd}
 
 xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
 
-.include $ROOT/benches/rail_hold.sp
-
-* steer the shifter latches to TERM
-.nodeset v(xsw.xcore.g_txs)={vneg_start} v(xsw.xcore.b_txs)={vneg_start}
-.nodeset v(xsw.xcore.g_txh)={vdd} v(xsw.xcore.b_txh)=0
-.nodeset v(xsw.xcore.g_rxs)={vneg_start} v(xsw.xcore.b_rxs)={vneg_start}
-.nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
-.nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
-
-.include $ROOT/benches/regulator_ready.ic
+.include $ROOT/benches/switch_start.sp
 
 * gated 245 MHz probes after each mode has settled, TX first and ANT second
 vgate_tx gate_tx 0 pwl(0 0

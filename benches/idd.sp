@@ -31,15 +31,7 @@ rtx TX 0 50
 rant ANT 0 50
 rrx RX 0 50
 
-.include $ROOT/benches/rail_hold.sp
-
-* steer the shifter latches to TERM
-.nodeset v(xsw.xcore.g_txs)={vneg_start} v(xsw.xcore.b_txs)={vneg_start}
-.nodeset v(xsw.xcore.g_txh)={vdd} v(xsw.xcore.b_txh)=0
-.nodeset v(xsw.xcore.g_rxs)={vneg_start} v(xsw.xcore.b_rxs)={vneg_start}
-.nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
-.nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
-.include $ROOT/benches/regulator_ready.ic
+.include $ROOT/benches/switch_start.sp
 
 * use KLU, about twice as fast as the default solver on this netlist
 .option klu

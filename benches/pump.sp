@@ -77,11 +77,11 @@ let cycles_window_us = (t_burst_last - t_burst_first)*1e6
 print vneg_v cycles_window_us
 
 * deepest rail over the whole run, the end of the start-up burst included
-meas tran vneg_min_v min v(VNEG) from=0 to=80u
+meas tran vneg_min_v min v(VNEG)
 
 * check that the decoder holds TX at the end (pattern 10010)
 let last = length(time) - 1
-let pattern = 16*(v(xdut.en_txs)[last] gt 0.9) + 8*(v(xdut.en_txh)[last] gt 0.9) + 4*(v(xdut.en_rxs)[last] gt 0.9) + 2*(v(xdut.en_rxh)[last] gt 0.9) + (v(xdut.en_ts)[last] gt 0.9)
+let pattern = 16*(v(xdut.en_txs)[last] gt half) + 8*(v(xdut.en_txh)[last] gt half) + 4*(v(xdut.en_rxs)[last] gt half) + 2*(v(xdut.en_rxh)[last] gt half) + (v(xdut.en_ts)[last] gt half)
 if pattern ne 18
   echo "error: the enables end at pattern $&pattern, not TX"
   quit 1

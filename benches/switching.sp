@@ -53,16 +53,7 @@ vtrim0 TRIM0 0 {vdd}
 
 xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
 
-.include $ROOT/benches/rail_hold.sp
-
-* steer the shifter latches to TERM
-.nodeset v(xsw.xcore.g_txs)={vneg_start} v(xsw.xcore.b_txs)={vneg_start}
-.nodeset v(xsw.xcore.g_txh)={vdd} v(xsw.xcore.b_txh)=0
-.nodeset v(xsw.xcore.g_rxs)={vneg_start} v(xsw.xcore.b_rxs)={vneg_start}
-.nodeset v(xsw.xcore.g_rxh)={vdd} v(xsw.xcore.b_rxh)=0
-.nodeset v(xsw.xcore.g_ts)={vdd} v(xsw.xcore.b_ts)=0
-
-.include $ROOT/benches/regulator_ready.ic
+.include $ROOT/benches/switch_start.sp
 
 * TX carrier, from 100 ns before make edges 11, 28 and 43 until the envelope has settled
 vgate_tx gate_tx 0 pwl(0 0
@@ -71,8 +62,11 @@ vgate_tx gate_tx 0 pwl(0 0
 + {edge(43)-lead-ramp} 0 {edge(43)-lead} 1 {edge(43)+hold} 1 {edge(43)+hold+ramp} 0)
 btx_carrier tx_source 0 v = {carrier_emf} * v(gate_tx) * sin(2*pi*{carrier_freq}*time)
 
-* solve with KLU
-.option klu
+* solve with KLU and gear integration
+* With the trapezoidal rule the regulator's ready latch flipped at a clock edge with every input at
+* rest (at tt with a 10 ns and at ff_cold with a 2 ns maximum step), and RAIL_OK fell; gear does
+* not do it, moves the switching times by about 1 ns and costs about 60% more time.
+.option klu method=gear
 
 * 50 ohm ports
 rtx tx_source TX 50

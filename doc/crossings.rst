@@ -103,7 +103,7 @@ What failed, and what was done
   ready latch in their start-up state, RAIL_OK stayed low, the decoder held
   TERM and only one mode was right. The circuit did what it is meant to do
   from that state; the bench's start was wrong. Node sets for every node of
-  the reference, the divider and the ready flag (benches/regulator_ready.ic)
+  the reference, the divider and the ready flag (now in benches/switch_start.sp)
   mended that run.
 * The same kind of start then failed the rail bench at ff_cold: with VNEG
   held by ``.ic`` the operating point failed, the transient one ignored

@@ -174,12 +174,14 @@ RAIL_OK dropped in a mode change
 
 Ready latch flipped between time points
    In the switching bench at tt (10 ns maximum step, xtrtol 10) the ready
-   latch, built of minimum devices, flipped at a clock edge with every input
-   still at rest, and RAIL_OK followed while CLK was rising. No device drives
-   the latch there; ngspice's step across the edge landed in the other
-   state. A 50 fF MIM capacitor on each side of the latch (5 um by 5 um)
-   holds it, and all switching runs at tt and ff_cold then kept RAIL_OK
-   high.
+   latch flipped at a clock edge with every input still at rest, and RAIL_OK
+   followed while CLK was rising. With a 2 ns maximum step or xtrtol 7 it
+   still did at ff_cold; with gear integration it did not at either corner,
+   which marks it as the trapezoidal rule's, not the circuit's. A 50 fF MIM
+   capacitor on each side of the latch also hid it, but it answered a
+   simulator fault with a change to the product, so it was taken out; the
+   switching benches use gear instead (switching times within 1 ns, about
+   60% more time a run).
 
 Operating point of the whole core at ff and -20 C
    With VNEG held by ``.ic`` at -1.47 V, the operating point of the core

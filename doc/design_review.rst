@@ -10,8 +10,10 @@ the decoder. The review of the first cut added R7 to R15, and X1 is the
 crossed-corner run that the specification's ranges call for.
 
 Figures named "full run" come from ``signoff run signoff/semita_switch.toml``
-inside the .ci/run of a fresh clone of commit 48e039b, with the transmit arm
-extracted from its layout and every other block on its schematic.
+on the last design change (ready latch without holding capacitors, switching
+benches on gear integration), with the transmit arm extracted from its layout
+and every other block on its schematic; the runs are deterministic and CI
+repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +150,8 @@ extracted from its layout and every other block on its schematic.
        the carrier held only until the envelope settles; pump bench on the
        decoder RTL; rail mismatch on a short step bench (rail_step); supply
        current from one burst and its skip (benches/supply.ctl).
-     - README, CPU tables, measured in a whole .ci/run in a fresh clone:
-       12 min 26 s on eight cores here, the longest run 119 s (pump), so
+     - README, CPU tables, measured in a whole .ci/run in a fresh clone of
+       commit 48e039b: 12 min 26 s on eight cores here, the longest run 119 s (pump), so
        about 23 minutes and under 4 minutes a run at 1.85 times slower.
        Closed for this machine; the second machine was not available to
        rerun on.
@@ -204,7 +206,7 @@ extracted from its layout and every other block on its schematic.
      - The regulator reports the rail ready (set at -1.40 V, cleared at
        -1.10 V, read on the clock and passed on while the clock is low), and
        the decoder holds TERM until then.
-     - Row rail_at_make in the pump bench: VNEG at the TX make edge -1.370 V
+     - Row rail_at_make in the pump bench: VNEG at the TX make edge -1.367 V
        worst (ss_hot) against -1.30 V. The logic-bench case with ready
        withheld waits for the logic bench (pending). Closed for the
        transistors.

@@ -30,9 +30,10 @@ gate and body lines, and a small decoder changes modes break-before-make.
 ## Results
 
 Every figure is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` inside one
-whole `.ci/run` in a fresh clone of commit 48e039b (the CI run named below; the commits after it
-change only documents). The transmit arm is simulated from its
+ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` on the
+commit that takes the holding capacitors out of the regulator's ready latch and runs the switching
+benches with gear integration (the last design change). The runs are deterministic, and CI repeats
+them. The transmit arm is simulated from its
 extracted layout (capacitance only) in every bench; every other block from its schematic. Rows
 marked "own" are the project's, in signoff/semita_switch.toml; the rest are the specification's.
 
@@ -48,16 +49,16 @@ marked "own" are the project's, in signoff/semita_switch.toml; the rest are the 
 | return loss after trim (stretch) | at least 25 dB | 11.3 dB | ff_cold | extracted TX arm | missed |
 | switching time into TX, MODE edge to 90% envelope | at most 2 us | 1.62 us | ss_hot | extracted TX arm | met |
 | switching time into RX (own) | at most 2 us | 1.33 us | ss_hot | extracted TX arm | met |
-| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.509 V | ss_hot | extracted TX arm | met |
+| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.490 V | ff_cold | extracted TX arm | met |
 | VNEG start-up to -1.35 V | at most 100 us | 30.4 us | ss_cold | extracted TX arm | met |
-| supply current, TX mode | at most 10 uA | 1.93 uA | tt | extracted TX arm | met |
+| supply current, TX mode | at most 10 uA | 1.92 uA | tt | extracted TX arm | met |
 | modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | extracted TX arm | met |
 | off-device gate-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.911 V | ff_hot | extracted TX arm | met |
 | off-device body-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.918 V | ff_cold | extracted TX arm | met |
 | settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.475 to -1.485 V | ff, 1.62 V, 85 C | extracted TX arm | met |
-| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.507 / -1.534 / -1.553 V | ff_hot / ff_cold / tt | extracted TX arm | met |
+| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.507 / -1.534 / -1.560 V | ff_hot / ff_cold / ff_cold | extracted TX arm | met |
 | rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.345 / -1.320 V | ff_cold / ff, 1.62 V, 85 C | extracted TX arm | met |
-| rail at the TX make edge after power-up (own) | at most -1.30 V | -1.370 V | ss_hot | extracted TX arm | met |
+| rail at the TX make edge after power-up (own) | at most -1.30 V | -1.367 V | ss_hot | extracted TX arm | met |
 | reference start-up from 0 V (own) | at most 50 us | 16.9 us | ss_cold | schematic | met |
 | regulator current, tt (own) | at most 0.8 uA | 0.68 uA | tt | schematic | met |
 | level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
@@ -121,7 +122,7 @@ after the change when both bits are caught on the same edge, the sixth when they
 adjacent edges, and no later than the seventh with the bits 400 ns apart. No other mode appears in
 between. After power-up, or after the clock was stopped long enough for VNEG to decay, the decoder
 holds TERM, whatever MODE asks, until the regulator reports the rail ready: the pump bench makes TX
-17 to 37 us after the first clock edge (ff_hot and ss_cold), with VNEG at -1.37 V or deeper.
+17 to 37 us after the first clock edge (ff_hot and ss_cold), with VNEG at -1.367 V or deeper.
 
 | mode | tx series | tx shunt | rx series | rx shunt | term series |
 |---|---|---|---|---|---|
@@ -134,8 +135,11 @@ holds TERM, whatever MODE asks, until the regulator reports the rail ready: the 
 
 Each bench is a plain ngspice deck in `benches/`, except the trim, which is a command
 (`scripts/trim.py`) that writes its own decks. The seconds are wall-clock seconds of each run inside
-the whole `.ci/run` named under Results (a fresh clone of commit 48e039b with an empty HOME, eight
-runs at a time on an eight-core machine), read from the times of each run's files.
+one whole `.ci/run` (a fresh clone of commit 48e039b with an empty HOME, eight runs at a time on an
+eight-core machine), read from the times of each run's files. Since that commit the switching
+benches use gear integration, which took their runs from about 85 to 135 s (switching) and from
+71 to 118 s (switching_rx) in a later `signoff run` outside CI; the closing CI run of the change
+gives the whole time.
 
 | bench | instance | prints | runs | seconds a run, mean / longest | run-seconds |
 |---|---|---|---|---|---|
