@@ -24,8 +24,11 @@ in every run; every other block is its schematic.
 Results
 -------
 
-Final runs of the design as committed, in build/work folders that are not
-kept: the two supply and temperature crossings from signoff/semita_switch.toml
+Runs of the design with the mended ready latch, in build/work folders that
+are not kept. They still had the two 50 fF holding capacitors in the latch,
+taken out afterwards (design notes, Ready latch flipped between time points);
+the passive crossings below are rerun without them in every CI run, and the
+other two were not rerun: the two supply and temperature crossings from signoff/semita_switch.toml
 as above, and the two passive crossings from a scratch copy with those
 corners added. Limits in brackets are the specification's or, for the rail,
 stress, shifter and regulator rows, the project's own.
