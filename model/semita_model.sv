@@ -1,0 +1,295 @@
+// semita-switch real-number model
+
+`timescale 1ns / 1ps
+
+// analog part: level shifters, gate lines, arms, pump and regulator
+module semita_model (
+    input  logic       clk,
+    input  logic       en_txs,
+    input  logic       en_txh,
+    input  logic       en_rxs,
+    input  logic       en_rxh,
+    input  logic       en_ts,
+    output logic       rail_ok,
+    output logic [1:0] ant_path,
+    output logic       path_clash,
+    output real        vneg,
+    output real        gain_tx,
+    output real        gain_rx,
+    output real        gain_iso
+);
+
+  localparam int TXS = 0, TXH = 1, RXS = 2, RXH = 3, TS = 4;
+  localparam real PI = 3.141592653589793;
+
+  // parameters, typical corner unless a parameter file is given
+  // The model bench fits every value below from block runs at its own corner and passes them
+  // with +model_params=FILE, one "name value" pair a line.
+  real vdd          = 1.8;      // V
+  real step_ns      = 1.0;      // integration step
+  real freq_hz      = 2.45e9;
+  real r_port       = 50.0;     // ohm
+  real r_bank       = 49.5;     // termination bank at the trim code, ohm
+  real pump_vinf    = -1.70;    // pump's open-circuit rail, V
+  real pump_tau_us  = 9.0;      // pump output resistance times reservoir
+  real c_res_pf     = 144.0;    // reservoir
+  real i_load_ua    = 0.3;      // rail load, added 0.2 uA included
+  real target_v     = -1.48;    // regulation threshold
+  real ready_set_v  = -1.40;    // RAIL_OK set below
+  real ready_clear_v = -1.10;   // RAIL_OK cleared above
+  real ref_startup_us = 17.0;   // pump forced on until the reference is up
+  real vneg_start   = 0.0;      // rail at power-up
+  real delay_on  [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};     // enable edge to line start, ns
+  real delay_off [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};
+  real tau_on    [5] = '{110.0, 60.0, 110.0, 60.0, 200.0};  // line towards VDD, ns
+  real tau_off   [5] = '{110.0, 60.0, 110.0, 60.0, 200.0};  // line towards VNEG, ns
+  real vth       [5] = '{0.3, 0.3, 0.3, 0.3, 0.3};          // gate where the stack starts to conduct
+  real ron       [5] = '{6.5, 13.0, 6.5, 13.0, 3.2};        // on resistance, gate at VDD, ohm
+  real coff_ff   [5] = '{90.0, 50.0, 90.0, 50.0, 170.0};    // off capacitance
+  real q_off_pc  [5] = '{2.0, 1.0, 2.0, 1.0, 4.0};          // charge into VNEG, line to VNEG
+  real q_on_pc   [5] = '{0.2, 0.1, 0.2, 0.1, 0.4};          // charge into VNEG, line to VDD
+
+  // state
+  logic [4:0] enable;
+  logic [4:0] drive;
+  logic [4:0] drive_seen;
+  logic       pump_on;
+  real        vg [5];
+  real        conductance [5];
+
+  assign enable = {en_ts, en_rxh, en_rxs, en_txh, en_txs};
+
+  // complex helpers
+  task automatic cmul(input real ar, ai, br, bi, output real cr, ci);
+    cr = ar * br - ai * bi;
+    ci = ar * bi + ai * br;
+  endtask
+
+  task automatic cdiv(input real ar, ai, br, bi, output real cr, ci);
+    real d;
+    d  = br * br + bi * bi;
+    cr = (ar * br + ai * bi) / d;
+    ci = (ai * br - ar * bi) / d;
+  endtask
+
+  // two admittances in series
+  task automatic series(input real ar, ai, br, bi, output real cr, ci);
+    real pr, pi, sr, si;
+    cmul(ar, ai, br, bi, pr, pi);
+    sr = ar + br;
+    si = ai + bi;
+    if (sr == 0.0 && si == 0.0) begin
+      cr = 0.0;
+      ci = 0.0;
+    end else cdiv(pr, pi, sr, si, cr, ci);
+  endtask
+
+  function automatic real magnitude(input real re, im);
+    return $sqrt(re * re + im * im);
+  endfunction
+
+  // read the parameter file
+  task automatic set_parameter(input string name, input real value);
+    case (name)
+      "vdd":            vdd = value;
+      "step_ns":        step_ns = value;
+      "freq_hz":        freq_hz = value;
+      "r_bank":         r_bank = value;
+      "pump_vinf":      pump_vinf = value;
+      "pump_tau_us":    pump_tau_us = value;
+      "c_res_pf":       c_res_pf = value;
+      "i_load_ua":      i_load_ua = value;
+      "target_v":       target_v = value;
+      "ready_set_v":    ready_set_v = value;
+      "ready_clear_v":  ready_clear_v = value;
+      "ref_startup_us": ref_startup_us = value;
+      "vneg_start":     vneg_start = value;
+      default:          set_stack_parameter(name, value);
+    endcase
+  endtask
+
+  task automatic set_stack_parameter(input string name, input real value);
+    string stacks[5] = '{"txs", "txh", "rxs", "rxh", "ts"};
+    for (int k = 0; k < 5; k++) begin
+      if (name == {"delay_on_", stacks[k]}) begin delay_on[k] = value; return; end
+      if (name == {"delay_off_", stacks[k]}) begin delay_off[k] = value; return; end
+      if (name == {"tau_on_", stacks[k]}) begin tau_on[k] = value; return; end
+      if (name == {"tau_off_", stacks[k]}) begin tau_off[k] = value; return; end
+      if (name == {"vth_", stacks[k]}) begin vth[k] = value; return; end
+      if (name == {"ron_", stacks[k]}) begin ron[k] = value; return; end
+      if (name == {"coff_ff_", stacks[k]}) begin coff_ff[k] = value; return; end
+      if (name == {"q_off_pc_", stacks[k]}) begin q_off_pc[k] = value; return; end
+      if (name == {"q_on_pc_", stacks[k]}) begin q_on_pc[k] = value; return; end
+    end
+    $fatal(1, "model: unknown parameter %s", name);
+  endtask
+
+  task automatic load_parameters();
+    string path, name;
+    int    file, count, read;
+    real   value;
+    if (!$value$plusargs("model_params=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: cannot open %s", path);
+    count = 0;
+    while (!$feof(file)) begin
+      read = $fscanf(file, "%s %f\n", name, value);
+      if (read == 2) begin
+        set_parameter(name, value);
+        count++;
+      end else if (read > 0 || !$feof(file)) $fatal(1, "model: unreadable line in %s", path);
+    end
+    $fclose(file);
+    if (count == 0) $fatal(1, "model: no parameters in %s", path);
+    $display("model: %0d parameters from %s", count, path);
+  endtask
+
+  // shifters: each line starts towards its rail one shifter delay after the enable edge
+  for (genvar k = 0; k < 5; k++) begin : shifter
+    always @(enable[k]) drive[k] <= #(enable[k] === 1'b1 ? delay_on[k] : delay_off[k]) enable[k] === 1'b1;
+  end
+
+  // regulator: clocked comparators for the pump and the ready flag
+  always @(posedge clk) begin
+    pump_on <= ($realtime < ref_startup_us * 1e3) || (vneg > target_v);
+    if (vneg < ready_set_v) rail_ok <= 1'b1;
+    else if (vneg > ready_clear_v) rail_ok <= 1'b0;
+  end
+
+  // gate lines, rail and arms, one step at a time
+  task automatic advance(input real dt);
+    real target, tau;
+
+    // move each gate line towards its rail, and take its charge from the reservoir
+    for (int k = 0; k < 5; k++) begin
+      if (drive[k] !== drive_seen[k]) begin
+        vneg = vneg + (drive[k] ? q_on_pc[k] : q_off_pc[k]) / c_res_pf;
+        drive_seen[k] = drive[k];
+      end
+      target = drive[k] ? vdd : vneg;
+      tau = drive[k] ? tau_on[k] : tau_off[k];
+      vg[k] = vg[k] + (target - vg[k]) * (1.0 - $exp(-dt / tau));
+      conductance[k] = vg[k] > vth[k] ? (vg[k] - vth[k]) / ((vdd - vth[k]) * ron[k]) : 0.0;
+    end
+
+    // pump the reservoir towards its open-circuit rail while enabled, and load it
+    if (pump_on) vneg = vneg + (pump_vinf - vneg) * (1.0 - $exp(-dt / (pump_tau_us * 1e3)));
+    vneg = vneg + i_load_ua * dt / c_res_pf * 1e-3;
+  endtask
+
+  // path flags from the series stacks
+  task automatic update_paths();
+    int conducting;
+    conducting = int'(conductance[TXS] > 0.0) + int'(conductance[RXS] > 0.0) + int'(conductance[TS] > 0.0);
+    path_clash = conducting > 1;
+    if (conducting != 1) ant_path = 2'b11;
+    else if (conductance[TXS] > 0.0) ant_path = 2'b01;
+    else if (conductance[RXS] > 0.0) ant_path = 2'b10;
+    else ant_path = 2'b00;
+  endtask
+
+  // port gains at the carrier, 2|V/E| with 50 ohm ports
+  task automatic update_gains();
+    real w, port, yr [5], yi [5];
+    real thr, thi, ldr, ldi, rxr, rxi, tnr, tni, txr, txi, sr, si, tr, ti, vr, vi, dr, di;
+    w = 2.0 * PI * freq_hz;
+    port = 1.0 / r_port;
+    for (int k = 0; k < 5; k++) begin
+      yr[k] = conductance[k];
+      yi[k] = w * coff_ff[k] * 1e-15;
+    end
+
+    // branches seen from ANT towards RX, TN and TX
+    series(yr[RXS], yi[RXS], port + yr[RXH], yi[RXH], rxr, rxi);
+    series(yr[TS], yi[TS], 1.0 / r_bank, 0.0, tnr, tni);
+    series(yr[TXS], yi[TXS], port + yr[TXH], yi[TXH], txr, txi);
+
+    // TX source: Thevenin at TX, then the series stack into the ANT load
+    thr = port + yr[TXH];
+    thi = yi[TXH];
+    ldr = port + rxr + tnr;
+    ldi = rxi + tni;
+    series(thr, thi, yr[TXS], yi[TXS], sr, si);
+    series(sr, si, ldr, ldi, tr, ti);
+    cdiv(port * tr, port * ti, thr, thi, vr, vi);
+    cdiv(vr, vi, ldr, ldi, vr, vi);
+    gain_tx = 2.0 * magnitude(vr, vi);
+
+    // the same ANT voltage divided onto RX
+    cdiv(yr[RXS], yi[RXS], yr[RXS] + port + yr[RXH], yi[RXS] + yi[RXH], dr, di);
+    cmul(vr, vi, dr, di, sr, si);
+    gain_iso = 2.0 * magnitude(sr, si);
+
+    // ANT source: the RX branch against the rest of the ANT load
+    ldr = port + txr + tnr + rxr;
+    ldi = txi + tni + rxi;
+    cdiv(port, 0.0, ldr, ldi, vr, vi);
+    cmul(vr, vi, dr, di, sr, si);
+    gain_rx = 2.0 * magnitude(sr, si);
+  endtask
+
+  // power-up and integration
+  initial begin
+    load_parameters();
+    vneg = vneg_start;
+    pump_on = 1'b1;
+    rail_ok = 1'b0;
+    for (int k = 0; k < 5; k++) begin
+      drive[k] = enable[k] === 1'b1;
+      drive_seen[k] = drive[k];
+      vg[k] = drive[k] ? vdd : vneg;
+    end
+    forever begin
+      #(step_ns);
+      advance(step_ns);
+      update_paths();
+      update_gains();
+    end
+  end
+
+endmodule
+
+// the macro: decoder and analog model
+module semita_switch_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [1:0] mode,
+    output logic [4:0] enables,
+    output logic       rail_ok,
+    output logic [1:0] ant_path,
+    output logic       path_clash,
+    output real        vneg,
+    output real        gain_tx,
+    output real        gain_rx,
+    output real        gain_iso
+);
+
+  decoder logic_part (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .rail_ok(rail_ok),
+      .mode   (mode),
+      .en_txs (enables[4]),
+      .en_txh (enables[3]),
+      .en_rxs (enables[2]),
+      .en_rxh (enables[1]),
+      .en_ts  (enables[0])
+  );
+
+  semita_model analog_part (
+      .clk       (clk),
+      .en_txs    (enables[4]),
+      .en_txh    (enables[3]),
+      .en_rxs    (enables[2]),
+      .en_rxh    (enables[1]),
+      .en_ts     (enables[0]),
+      .rail_ok   (rail_ok),
+      .ant_path  (ant_path),
+      .path_clash(path_clash),
+      .vneg      (vneg),
+      .gain_tx   (gain_tx),
+      .gain_rx   (gain_rx),
+      .gain_iso  (gain_iso)
+  );
+
+endmodule
