@@ -111,7 +111,9 @@ if ready
     let pass = pass + 1
   end
 
-  if pass ne length(mode_time)
+  * A deck with one transition gives its entries twice, because ngspice cannot index a vector of one.
+  let named = (pass eq length(mode_time)) | ((pass eq 1) & (length(mode_time) eq 2) & (mode_time[0] eq mode_time[1]))
+  if named eq 0
     echo "error: $&pass transitions named for the mode_time entries"
   end
   echo "worst switching time $&worst us"

@@ -42,19 +42,7 @@ iload 0 VNEG 0.2u
 
 .include $ROOT/benches/rail_hold.sp
 
-* steer the shifter latches to TERM and the regulator to its ready, regulating state, as
-* benches/switch_start.sp does for the core inside semita_switch
-.nodeset v(xcore.g_txs)={vneg_start} v(xcore.b_txs)={vneg_start}
-.nodeset v(xcore.g_txh)={vdd} v(xcore.b_txh)=0
-.nodeset v(xcore.g_rxs)={vneg_start} v(xcore.b_rxs)={vneg_start}
-.nodeset v(xcore.g_rxh)={vdd} v(xcore.b_rxh)=0
-.nodeset v(xcore.g_ts)={vdd} v(xcore.b_ts)=0
-
-.nodeset v(xcore.xreg.vref)=1.25 v(xcore.xreg.det)=1.25 v(xcore.xreg.rdy)={vdd} v(xcore.xreg.nrdy)=0
-.nodeset v(xcore.xreg.ok)={vdd} v(xcore.xreg.oqb)=0 v(xcore.xreg.nok)=0
-.nodeset v(xcore.xreg.qa)=0.67 v(xcore.xreg.qb)=0.67 v(xcore.xreg.qe)=0.59 v(xcore.xreg.d1)=0.75
-.nodeset v(xcore.xreg.pg)=0.87 v(xcore.xreg.tl)=0.24 v(xcore.xreg.nb)=0.56 v(xcore.xreg.nbr)=0.84
-.nodeset v(xcore.xreg.ps)=1.09 v(xcore.xreg.pao)=0.99 v(xcore.xreg.par)=0.58
-.nodeset v(xcore.xreg.tr)=0 v(xcore.xreg.ts)=-0.05 v(xcore.xreg.tc)=-0.21
+* steer the shifter latches to TERM and the regulator to its ready state
+.include $ROOT/benches/core_start.sp
 
 .option klu

@@ -37,7 +37,6 @@ module semita_model (
   real target_v     = -1.48;    // regulation threshold
   real ready_set_v  = -1.40;    // RAIL_OK set below
   real ready_clear_v = -1.10;   // RAIL_OK cleared above
-  real ref_startup_us = 17.0;   // pump forced on until the reference is up
   real vneg_start   = 0.0;      // rail at power-up
   real delay_on  [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};     // enable edge to line start, ns
   real delay_off [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};
@@ -89,59 +88,88 @@ module semita_model (
   endfunction
 
   // read the parameter file
-  task automatic set_parameter(input string name, input real value);
-    case (name)
-      "vdd":            vdd = value;
-      "step_ns":        step_ns = value;
-      "freq_hz":        freq_hz = value;
-      "r_bank":         r_bank = value;
-      "pump_vinf":      pump_vinf = value;
-      "pump_tau_us":    pump_tau_us = value;
-      "c_res_pf":       c_res_pf = value;
-      "i_load_ua":      i_load_ua = value;
-      "target_v":       target_v = value;
-      "ready_set_v":    ready_set_v = value;
-      "ready_clear_v":  ready_clear_v = value;
-      "ref_startup_us": ref_startup_us = value;
-      "vneg_start":     vneg_start = value;
-      default:          set_stack_parameter(name, value);
-    endcase
-  endtask
+  // A file must set each of the 54 fitted parameters once, so that a name lost on the way is
+  // never replaced by its default.
+  localparam int FITTED = 54;
 
-  task automatic set_stack_parameter(input string name, input real value);
-    string stacks[5] = '{"txs", "txh", "rxs", "rxh", "ts"};
-    for (int k = 0; k < 5; k++) begin
-      if (name == {"delay_on_", stacks[k]}) begin delay_on[k] = value; return; end
-      if (name == {"delay_off_", stacks[k]}) begin delay_off[k] = value; return; end
-      if (name == {"tau_on_", stacks[k]}) begin tau_on[k] = value; return; end
-      if (name == {"tau_off_", stacks[k]}) begin tau_off[k] = value; return; end
-      if (name == {"vth_", stacks[k]}) begin vth[k] = value; return; end
-      if (name == {"ron_", stacks[k]}) begin ron[k] = value; return; end
-      if (name == {"coff_ff_", stacks[k]}) begin coff_ff[k] = value; return; end
-      if (name == {"q_off_pc_", stacks[k]}) begin q_off_pc[k] = value; return; end
-      if (name == {"q_on_pc_", stacks[k]}) begin q_on_pc[k] = value; return; end
+  // Names are compared with if, not case, because Icarus takes the first item of a case on a
+  // string whatever the name.
+  function automatic int stack_index(input string name);
+    if (name == "txs") return TXS;
+    if (name == "txh") return TXH;
+    if (name == "rxs") return RXS;
+    if (name == "rxh") return RXH;
+    if (name == "ts") return TS;
+    return -1;
+  endfunction
+
+  task automatic set_parameter(input string name, input real value, output bit fitted);
+    string prefix;
+    int split, k;
+    fitted = 1'b1;
+    if (name == "vdd") vdd = value;
+    else if (name == "r_bank") r_bank = value;
+    else if (name == "pump_vinf") pump_vinf = value;
+    else if (name == "pump_tau_us") pump_tau_us = value;
+    else if (name == "c_res_pf") c_res_pf = value;
+    else if (name == "i_load_ua") i_load_ua = value;
+    else if (name == "target_v") target_v = value;
+    else if (name == "ready_set_v") ready_set_v = value;
+    else if (name == "ready_clear_v") ready_clear_v = value;
+    else begin
+      fitted = 1'b0;
+      if (name == "step_ns") step_ns = value;
+      else if (name == "freq_hz") freq_hz = value;
+      else if (name == "vneg_start") vneg_start = value;
+      else begin
+        fitted = 1'b1;
+        split = -1;
+        for (int i = 0; i < name.len(); i++) if (name[i] == "_") split = i;
+        k = split > 0 ? stack_index(name.substr(split + 1, name.len() - 1)) : -1;
+        if (k < 0) $fatal(1, "model: unknown parameter %s", name);
+        prefix = name.substr(0, split - 1);
+        if (prefix == "delay_on") delay_on[k] = value;
+        else if (prefix == "delay_off") delay_off[k] = value;
+        else if (prefix == "tau_on") tau_on[k] = value;
+        else if (prefix == "tau_off") tau_off[k] = value;
+        else if (prefix == "vth") vth[k] = value;
+        else if (prefix == "ron") ron[k] = value;
+        else if (prefix == "coff_ff") coff_ff[k] = value;
+        else if (prefix == "q_off_pc") q_off_pc[k] = value;
+        else if (prefix == "q_on_pc") q_on_pc[k] = value;
+        else $fatal(1, "model: unknown parameter %s", name);
+      end
     end
-    $fatal(1, "model: unknown parameter %s", name);
   endtask
 
   task automatic load_parameters();
     string path, name;
-    int    file, count, read;
+    int    file, read, fitted_count;
+    string seen [64];
+    int    lines;
+    bit    fitted;
     real   value;
-    if (!$value$plusargs("model_params=%s", path)) return;
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "model: cannot open %s", path);
-    count = 0;
-    while (!$feof(file)) begin
-      read = $fscanf(file, "%s %f\n", name, value);
-      if (read == 2) begin
-        set_parameter(name, value);
-        count++;
-      end else if (read > 0 || !$feof(file)) $fatal(1, "model: unreadable line in %s", path);
+    if ($value$plusargs("model_params=%s", path)) begin
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "model: cannot open %s", path);
+      fitted_count = 0;
+      lines = 0;
+      while (!$feof(file)) begin
+        read = $fscanf(file, "%s %f\n", name, value);
+        if (read != 2) $fatal(1, "model: unreadable line in %s", path);
+        for (int i = 0; i < lines; i++) if (seen[i] == name) $fatal(1, "model: %s set twice in %s", name, path);
+        if (lines == 64) $fatal(1, "model: more than 64 lines in %s", path);
+        seen[lines] = name;
+        lines++;
+        set_parameter(name, value, fitted);
+        if (fitted) fitted_count++;
+      end
+      $fclose(file);
+      if (fitted_count != FITTED)
+        $fatal(1, "model: %s sets %0d of the %0d fitted parameters", path, fitted_count, FITTED);
+      $display("model: %0d fitted parameters from %s", fitted_count, path);
     end
-    $fclose(file);
-    if (count == 0) $fatal(1, "model: no parameters in %s", path);
-    $display("model: %0d parameters from %s", count, path);
+    if ($value$plusargs("vneg_start=%f", value)) vneg_start = value;
   endtask
 
   // shifters: each line starts towards its rail one shifter delay after the enable edge
@@ -151,7 +179,7 @@ module semita_model (
 
   // regulator: clocked comparators for the pump and the ready flag
   always @(posedge clk) begin
-    pump_on <= ($realtime < ref_startup_us * 1e3) || (vneg > target_v);
+    pump_on <= vneg > target_v;
     if (vneg < ready_set_v) rail_ok <= 1'b1;
     else if (vneg > ready_clear_v) rail_ok <= 1'b0;
   end

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Fits of the real-number model's parameters to block runs."""
+
+import math
+
+import numpy
+
+
+class FitError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise FitError("cannot read %s: %s" % (path, error))
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise FitError("%s lacks %s" % (path, ", ".join(missing)))
+    if len(rows) < 2:
+        raise FitError("%s has fewer than two rows" % path)
+    try:
+        data = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise FitError("%s has a row that is not numbers" % path)
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise FitError("%s has rows of unequal length" % path)
+    if not numpy.all(numpy.isfinite(data)):
+        raise FitError("%s holds a value that is not finite" % path)
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def crossing(time, values, level, after, rising):
+    """First time after `after` where values cross level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            at = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+            if at > after:
+                return at
+    raise FitError("no %s crossing of %.4g after %.4g s" % ("rising" if rising else "falling", level, after))
+
+
+def value_at(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise FitError("time %.4g s outside the run" % at)
+    return float(numpy.interp(at, time, values))
+
+
+def fit_edge(time, values, edge, start, end, low=0.2, high=0.8):
+    """Delay and time constant of a first-order step from start to end that begins after edge.
+
+    The low and high fractions of the swing give the time constant, and the start of the
+    exponential through them gives the delay from the edge.
+    """
+    if abs(end - start) < 1e-3:
+        raise FitError("no swing to fit")
+    if not 0 < low < high < 1:
+        raise FitError("fractions %.3g and %.3g out of order" % (low, high))
+    rising = end > start
+    t_low = crossing(time, values, start + low * (end - start), edge, rising)
+    t_high = crossing(time, values, start + high * (end - start), t_low, rising)
+    tau = (t_high - t_low) / math.log((1.0 - low) / (1.0 - high))
+    delay = t_low - tau * math.log(1.0 / (1.0 - low)) - edge
+    return delay, tau
+
+
+def fit_conduction(gate, conductance):
+    """Threshold of a stack whose conductance rises linearly with its gate above it.
+
+    Fits the points between 20% and 80% of the largest conductance.
+    """
+    gate = numpy.asarray(gate, dtype=float)
+    conductance = numpy.asarray(conductance, dtype=float)
+    peak = numpy.max(conductance)
+    if not peak > 0:
+        raise FitError("the stack never conducts")
+    chosen = (conductance > 0.2 * peak) & (conductance < 0.8 * peak)
+    if numpy.count_nonzero(chosen) < 5:
+        raise FitError("too few points on the conduction slope")
+    slope, intercept = numpy.polyfit(gate[chosen], conductance[chosen], 1)
+    if not slope > 0:
+        raise FitError("conductance falls with the gate")
+    return -intercept / slope
+
+
+def fit_pump(rail, period, load, capacitance):
+    """Open-circuit rail and time constant from the rail at successive clock edges of a pumping run.
+
+    Each period moves the rail by (v_inf - v)(1 - exp(-T/tau)) + load T / C, a straight line in v.
+    """
+    rail = numpy.asarray(rail, dtype=float)
+    if len(rail) < 4:
+        raise FitError("too few pump periods")
+    step = numpy.diff(rail)
+    slope, intercept = numpy.polyfit(rail[:-1], step, 1)
+    if not -1 < slope < 0:
+        raise FitError("the rail does not approach a limit (slope %.4g per period)" % slope)
+    tau = -period / math.log(1.0 + slope)
+    drift = load * period / capacitance
+    return (intercept - drift) / -slope, tau
+
+
+def switch_time(time, envelope, t_mode, t_from, t_end, step):
+    """MODE edge to the last point below 90% of the final envelope, as the switching bench does."""
+    time = numpy.asarray(time, dtype=float)
+    envelope = numpy.asarray(envelope, dtype=float)
+    tail = (time >= t_end - 50e-9) & (time <= t_end)
+    if not numpy.any(tail):
+        raise FitError("no envelope in the last 50 ns of the window")
+    final = float(numpy.mean(envelope[tail]))
+    if not final > 0:
+        raise FitError("no carrier at the end of the window")
+    below = (time >= t_from) & (time <= t_end) & (envelope < 0.9 * final)
+    if not numpy.any(below):
+        raise FitError("envelope already at 90% at the start of the window")
+    return float(numpy.max(time[below])) + step - t_mode
+
+
+def error_pct(model, transistors):
+    if not transistors > 0:
+        raise FitError("no transistor figure to compare with")
+    return abs(model - transistors) / transistors * 100.0

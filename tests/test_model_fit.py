@@ -1,0 +1,171 @@
+"""Tests of the real-number model's fits."""
+
+import math
+import os
+import sys
+import unittest
+
+import numpy
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+
+def case(name):
+    return os.path.join(HERE, "cases", name)
+
+
+def first_order(time, edge, delay, tau, start, end):
+    moved = numpy.clip(time - edge - delay, 0, None)
+    return end + (start - end) * numpy.exp(-moved / tau)
+
+
+class ReadTable(unittest.TestCase):
+    def test_known(self):
+        print("model fit: read a known wrdata table")
+        table = model_fit.read_table(case("model_table_known.txt"), ["time", "b"])
+        self.assertEqual(list(table["b"]), [2, 4, 6])
+        self.assertAlmostEqual(table["time"][2], 2e-9)
+
+    def test_missing_column(self):
+        print("model fit: a table without a wanted column must fail")
+        with self.assertRaisesRegex(FitError, "lacks b"):
+            model_fit.read_table(case("model_table_missing_column.txt"), ["time", "b"])
+
+    def test_garbled(self):
+        print("model fit: a garbled table must fail")
+        with self.assertRaisesRegex(FitError, "not numbers"):
+            model_fit.read_table(case("model_table_garbled.txt"), ["time", "a"])
+
+    def test_missing_file(self):
+        print("model fit: a missing table must fail")
+        with self.assertRaisesRegex(FitError, "cannot read"):
+            model_fit.read_table(case("model_table_absent.txt"), ["time"])
+
+
+class Edges(unittest.TestCase):
+    time = numpy.arange(0, 2e-6, 1e-9)
+
+    def test_rising(self):
+        print("model fit: rising line, delay 30 ns and tau 80 ns")
+        values = first_order(self.time, 200e-9, 30e-9, 80e-9, -1.5, 1.8)
+        delay, tau = model_fit.fit_edge(self.time, values, 200e-9, -1.5, 1.8)
+        self.assertAlmostEqual(delay, 30e-9, delta=1e-9)
+        self.assertAlmostEqual(tau, 80e-9, delta=1e-9)
+
+    def test_falling(self):
+        print("model fit: falling line, delay 50 ns and tau 150 ns")
+        values = first_order(self.time, 200e-9, 50e-9, 150e-9, 1.8, -1.5)
+        delay, tau = model_fit.fit_edge(self.time, values, 200e-9, 1.8, -1.5)
+        self.assertAlmostEqual(delay, 50e-9, delta=1e-9)
+        self.assertAlmostEqual(tau, 150e-9, delta=1.5e-9)
+
+    def test_upper_fractions(self):
+        print("model fit: rising line fitted between 50% and 90% of its swing")
+        values = first_order(self.time, 200e-9, 20e-9, 60e-9, -1.5, 1.8)
+        delay, tau = model_fit.fit_edge(self.time, values, 200e-9, -1.5, 1.8, 0.5, 0.9)
+        self.assertAlmostEqual(delay, 20e-9, delta=1e-9)
+        self.assertAlmostEqual(tau, 60e-9, delta=1e-9)
+
+    def test_no_swing(self):
+        print("model fit: a line that never moves must fail")
+        values = numpy.full_like(self.time, 1.8)
+        with self.assertRaises(FitError):
+            model_fit.fit_edge(self.time, values, 200e-9, 1.8, -1.5)
+
+    def test_crossing_direction(self):
+        print("model fit: a falling crossing is not taken for a rising one")
+        values = 1.0 - self.time / 1e-6
+        self.assertAlmostEqual(model_fit.crossing(self.time, values, 0.5, 0, False), 0.5e-6, delta=1e-12)
+        with self.assertRaises(FitError):
+            model_fit.crossing(self.time, values, 0.5, 0, True)
+
+
+    def test_successive_crossings(self):
+        print("model fit: successive rising crossings of a 4 MHz clock are 250 ns apart")
+        time = numpy.arange(0, 1.2e-6, 1e-9)
+        clock = (numpy.mod(time - 100.5e-9, 250e-9) < 125e-9).astype(float) * (time > 100e-9)
+        first = model_fit.crossing(time, clock, 0.5, 0, True)
+        second = model_fit.crossing(time, clock, 0.5, first, True)
+        self.assertAlmostEqual(second - first, 250e-9, delta=1e-12)
+
+
+class Conduction(unittest.TestCase):
+    def test_threshold(self):
+        print("model fit: conduction from a 0.45 V threshold")
+        gate = numpy.linspace(-1.5, 1.8, 300)
+        conductance = numpy.clip(gate - 0.45, 0, None) / 10.0
+        self.assertAlmostEqual(model_fit.fit_conduction(gate, conductance), 0.45, delta=1e-6)
+
+    def test_never_on(self):
+        print("model fit: a stack that never conducts must fail")
+        with self.assertRaises(FitError):
+            model_fit.fit_conduction(numpy.linspace(-1.5, 0, 50), numpy.zeros(50))
+
+
+class Pump(unittest.TestCase):
+    def rail(self, vinf, tau, load, capacitance, count=24):
+        period = 250e-9
+        values = [0.0]
+        for _ in range(count):
+            last = values[-1]
+            values.append(last + (vinf - last) * (1 - math.exp(-period / tau)) + load * period / capacitance)
+        return values
+
+    def test_known(self):
+        print("model fit: pump to -1.70 V with 9 us and 0.2 uA on 144 pF")
+        vinf, tau = model_fit.fit_pump(self.rail(-1.7, 9e-6, 0.2e-6, 144e-12), 250e-9, 0.2e-6, 144e-12)
+        self.assertAlmostEqual(vinf, -1.7, delta=1e-6)
+        self.assertAlmostEqual(tau, 9e-6, delta=1e-10)
+
+    def test_load_sign(self):
+        print("model fit: the load pulls the fitted open-circuit rail the right way")
+        values = self.rail(-1.7, 9e-6, 2e-6, 144e-12)
+        vinf, _ = model_fit.fit_pump(values, 250e-9, 2e-6, 144e-12)
+        wrong, _ = model_fit.fit_pump(values, 250e-9, -2e-6, 144e-12)
+        self.assertAlmostEqual(vinf, -1.7, delta=1e-6)
+        self.assertGreater(abs(wrong + 1.7), 0.1)
+
+    def test_runaway(self):
+        print("model fit: a rail that runs away must fail")
+        with self.assertRaises(FitError):
+            model_fit.fit_pump([0, -0.1, -0.3, -0.7, -1.5], 250e-9, 0, 144e-12)
+
+
+class SwitchTime(unittest.TestCase):
+    time = numpy.arange(3.0e-6, 3.6e-6, 1e-9)
+
+    def test_known(self):
+        print("model fit: envelope reaching 90% 120 ns after a make at 3.1 us")
+        envelope = first_order(self.time, 3.1e-6, 0, 120e-9 / math.log(10), 0, 0.5)
+        result = model_fit.switch_time(self.time, envelope, 2.0e-6, 3.0e-6, 3.55e-6, 1e-9)
+        self.assertAlmostEqual(result, 1.22e-6, delta=3e-9)
+
+    def test_falling(self):
+        print("model fit: a falling envelope must fail")
+        envelope = first_order(self.time, 3.1e-6, 0, 50e-9, 0.5, 0.0) + 1e-3
+        with self.assertRaises(FitError):
+            model_fit.switch_time(self.time, envelope, 2.0e-6, 3.0e-6, 3.55e-6, 1e-9)
+
+    def test_no_carrier(self):
+        print("model fit: no carrier must fail")
+        with self.assertRaises(FitError):
+            model_fit.switch_time(self.time, numpy.zeros_like(self.time), 2.0e-6, 3.0e-6, 3.55e-6, 1e-9)
+
+
+class Error(unittest.TestCase):
+    def test_both_orders(self):
+        print("model fit: error against the transistor figure, both orders")
+        self.assertAlmostEqual(model_fit.error_pct(1.2, 1.0), 20.0)
+        self.assertAlmostEqual(model_fit.error_pct(1.0, 1.2), 100 * 0.2 / 1.2)
+
+    def test_no_transistors(self):
+        print("model fit: no transistor figure must fail")
+        with self.assertRaises(FitError):
+            model_fit.error_pct(1.0, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
