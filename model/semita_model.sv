@@ -89,23 +89,23 @@ module semita_model (
   endfunction
 
   // read the parameter file
+  // Names are compared with if, not case, because Icarus takes the first item of a case on a
+  // string whatever the name.
   task automatic set_parameter(input string name, input real value);
-    case (name)
-      "vdd":            vdd = value;
-      "step_ns":        step_ns = value;
-      "freq_hz":        freq_hz = value;
-      "r_bank":         r_bank = value;
-      "pump_vinf":      pump_vinf = value;
-      "pump_tau_us":    pump_tau_us = value;
-      "c_res_pf":       c_res_pf = value;
-      "i_load_ua":      i_load_ua = value;
-      "target_v":       target_v = value;
-      "ready_set_v":    ready_set_v = value;
-      "ready_clear_v":  ready_clear_v = value;
-      "ref_startup_us": ref_startup_us = value;
-      "vneg_start":     vneg_start = value;
-      default:          set_stack_parameter(name, value);
-    endcase
+    if (name == "vdd") vdd = value;
+    else if (name == "step_ns") step_ns = value;
+    else if (name == "freq_hz") freq_hz = value;
+    else if (name == "r_bank") r_bank = value;
+    else if (name == "pump_vinf") pump_vinf = value;
+    else if (name == "pump_tau_us") pump_tau_us = value;
+    else if (name == "c_res_pf") c_res_pf = value;
+    else if (name == "i_load_ua") i_load_ua = value;
+    else if (name == "target_v") target_v = value;
+    else if (name == "ready_set_v") ready_set_v = value;
+    else if (name == "ready_clear_v") ready_clear_v = value;
+    else if (name == "ref_startup_us") ref_startup_us = value;
+    else if (name == "vneg_start") vneg_start = value;
+    else set_stack_parameter(name, value);
   endtask
 
   task automatic set_stack_parameter(input string name, input real value);
