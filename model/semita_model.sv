@@ -53,6 +53,7 @@ module semita_model (
   logic [4:0] drive;
   logic [4:0] drive_seen;
   logic       pump_on;
+  logic       moving;
   real        vg [5];
   real        conductance [5];
 
@@ -174,7 +175,9 @@ module semita_model (
 
   // shifters: each line starts towards its rail one shifter delay after the enable edge
   for (genvar k = 0; k < 5; k++) begin : shifter
-    always @(enable[k]) drive[k] <= #(enable[k] === 1'b1 ? delay_on[k] : delay_off[k]) enable[k] === 1'b1;
+    always @(enable[k])
+      if (enable[k] === 1'b1) drive[k] <= #(delay_on[k] > 0.0 ? delay_on[k] : 0.0) 1'b1;
+      else drive[k] <= #(delay_off[k] > 0.0 ? delay_off[k] : 0.0) 1'b0;
   end
 
   // regulator: clocked comparators for the pump and the ready flag
@@ -186,18 +189,25 @@ module semita_model (
 
   // gate lines, rail and arms, one step at a time
   task automatic advance(input real dt);
-    real target, tau;
+    real target, tau, lead, last;
+    moving = 1'b0;
 
     // move each gate line towards its rail, and take its charge from the reservoir
+    // A fitted delay below zero starts the line part of the way along its exponential, because
+    // the line is second order and the fit follows only the part of its swing that matters.
     for (int k = 0; k < 5; k++) begin
+      target = drive[k] ? vdd : vneg;
+      tau = drive[k] ? tau_on[k] : tau_off[k];
       if (drive[k] !== drive_seen[k]) begin
+        lead = drive[k] ? delay_on[k] : delay_off[k];
+        if (lead < 0.0) vg[k] = target + (vg[k] - target) * $exp(lead / tau);
         vneg = vneg + (drive[k] ? q_on_pc[k] : q_off_pc[k]) / c_res_pf;
         drive_seen[k] = drive[k];
       end
-      target = drive[k] ? vdd : vneg;
-      tau = drive[k] ? tau_on[k] : tau_off[k];
       vg[k] = vg[k] + (target - vg[k]) * (1.0 - $exp(-dt / tau));
+      last = conductance[k];
       conductance[k] = vg[k] > vth[k] ? (vg[k] - vth[k]) / ((vdd - vth[k]) * ron[k]) : 0.0;
+      if (conductance[k] - last > 1e-9 || last - conductance[k] > 1e-9) moving = 1'b1;
     end
 
     // pump the reservoir towards its open-circuit rail while enabled, and load it
@@ -267,11 +277,12 @@ module semita_model (
       drive_seen[k] = drive[k];
       vg[k] = drive[k] ? vdd : vneg;
     end
+    update_gains();
     forever begin
       #(step_ns);
       advance(step_ns);
       update_paths();
-      update_gains();
+      if (moving) update_gains();
     end
   end
 

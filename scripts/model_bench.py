@@ -54,13 +54,18 @@ def edge_time(k):
 
 
 def inline(path):
-    """A deck file with $ROOT resolved and its $ROOT includes inlined."""
+    """A deck file with $ROOT resolved and its includes inlined."""
     lines = []
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line)
+            match = re.match(r"\s*\.include\s+(\S+)", line)
             if match:
-                lines.append(inline(os.path.join(ROOT, match.group(1))))
+                name = match.group(1)
+                if name.startswith("$ROOT/"):
+                    name = os.path.join(ROOT, name[len("$ROOT/"):])
+                elif not os.path.isabs(name):
+                    name = os.path.join(os.path.dirname(path), name)
+                lines.append(inline(name))
             else:
                 lines.append(line.rstrip("\n").replace("$ROOT", ROOT))
     return "\n".join(lines)
@@ -118,7 +123,7 @@ def lines_deck(header, netlist):
               "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core",
               "", inline(os.path.join(ROOT, "benches/core_start.sp")), "",
               ".option klu method=gear", "", ".control", "set num_threads=1",
-              "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
+              "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
               + " ".join("v(%s)" % node for node in GATE_NODES.values()),
               "tran 1n %.6e 0 1n" % end_lines,
               "linearize",
@@ -128,16 +133,13 @@ def lines_deck(header, netlist):
         lines.append("let g_%s = v(%s)" % (stack, node))
     lines += ["set wr_singlescale", "set wr_vecnames",
               "wrdata lines.txt ant tx rx tn ineg " + " ".join("g_" + s for s in STACKS), "",
-              "* find the regulator's thresholds where its divider taps cross VSS, and the rail's load",
-              "* The comparators compare each tap with VSS. The clocked comparators' own offsets are not",
-              "* in this sweep, and the ready taps' filter capacitors lag a fast ramp, so a tran ramp reads",
-              "* them late.",
-              "dc vneg -1.70 -0.90 2m",
-              "meas dc target_v when v(xcore.xreg.tr)=0 cross=1",
-              "meas dc ready_set_v when v(xcore.xreg.ts)=0 cross=1",
-              "meas dc ready_clear_v when v(xcore.xreg.tc)=0 cross=1",
-              "meas dc i_rail find i(vneg) at=-1.50",
-              "echo \"thresholds $&target_v $&ready_set_v $&ready_clear_v $&i_rail\"",
+              "* read the divider of the regulator and the rail's load before the first edge",
+              "meas tran vref find v(xcore.xreg.vref) at=150n",
+              "meas tran tap_target find v(xcore.xreg.tr) at=150n",
+              "meas tran tap_set find v(xcore.xreg.ts) at=150n",
+              "meas tran tap_clear find v(xcore.xreg.tc) at=150n",
+              "meas tran i_rail avg i(vneg) from=100n to=190n",
+              "echo \"divider $&vref $&tap_target $&tap_set $&tap_clear $&i_rail\"",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -307,18 +309,26 @@ def fit_lines(table, vdd):
 
 
 def fit_thresholds(text):
-    """Pumping, set and clear thresholds of the regulator and the rail's own load."""
-    found = re.findall(r"^thresholds (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
+    """Pumping, set and clear thresholds of the regulator, and the rail's own load.
+
+    Each comparator compares a tap of the resistor divider from VREF to VNEG with VSS, so its
+    threshold is the rail at which the tap's share of the divider puts it at 0 V. The clocked
+    comparators' own offsets are not included.
+    """
+    found = re.findall(r"^divider (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
-        raise FitError("the line run printed no regulator thresholds")
+        raise FitError("the line run printed no divider reading")
     try:
-        target, ready_set, ready_clear, rail = (float(value) for value in found[0])
+        vref, target, ready_set, ready_clear, rail = (float(value) for value in found[0])
     except ValueError:
-        raise FitError("unreadable regulator thresholds: %s" % " ".join(found[0]))
-    if not ready_clear > ready_set > target:
-        raise FitError("thresholds out of order: clear %.4g, set %.4g, target %.4g" % (ready_clear, ready_set, target))
-    return {"target_v": target, "ready_set_v": ready_set, "ready_clear_v": ready_clear,
-            "i_load_ua": 0.2 + rail * 1e6}
+        raise FitError("unreadable divider reading: %s" % " ".join(found[0]))
+    thresholds = {}
+    for name, tap in (("target_v", target), ("ready_set_v", ready_set), ("ready_clear_v", ready_clear)):
+        thresholds[name] = model_fit.tap_threshold(vref, tap, VNEG_LINES)
+    if not thresholds["ready_clear_v"] > thresholds["ready_set_v"] > thresholds["target_v"]:
+        raise FitError("thresholds out of order: %s" % thresholds)
+    thresholds["i_load_ua"] = 0.2 + rail * 1e6
+    return thresholds
 
 
 def fit_ac(text, lines_fit):
@@ -386,26 +396,29 @@ def run_model(workdir, parameters):
         for name in sorted(parameters):
             handle.write("%s %.6g\n" % (name, parameters[name]))
     sources = [os.path.join(ROOT, path) for path in ("model/semita_model.sv", "rtl/decoder.sv")]
+    mode = "+mode_ns=%.4f" % ((edge_time(MODE_EDGE) + 5e-9) * 1e9)
+    runs = (("switch_tx", "switch_run", [mode, "+into=tx", "+vneg_start=-1.50"]),
+            ("switch_rx", "switch_run", [mode, "+into=rx", "+vneg_start=-1.50"]),
+            ("wakeup", "wakeup_run", []))
     outputs = {}
-    for top, extra in (("switch_run", ["+mode_ns=%.4f" % ((edge_time(MODE_EDGE) + 5e-9) * 1e9),
-                                       "+vneg_start=-1.50"]),
-                       ("wakeup_run", [])):
-        print("model: compiling and running %s in Icarus" % top, flush=True)
+    for name, top, extra in runs:
+        print("model: running %s in Icarus" % name, flush=True)
         binary = os.path.join(workdir, top + ".vvp")
-        result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", binary,
-                                 os.path.join(ROOT, "model", top + ".sv")] + sources,
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise FitError("iverilog failed on %s: %s" % (top, result.stderr.strip()))
+        if not os.path.exists(binary):
+            result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", binary,
+                                     os.path.join(ROOT, "model", top + ".sv")] + sources,
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise FitError("iverilog failed on %s: %s" % (top, result.stderr.strip()))
         result = subprocess.run(["vvp", "-n", binary, "-none", "+model_params=" + params,
-                                 "+out=" + os.path.join(workdir, top + ".txt")] + extra,
+                                 "+out=" + os.path.join(workdir, name + ".txt")] + extra,
                                 capture_output=True, text=True, cwd=workdir)
         text = result.stdout + result.stderr
-        with open(os.path.join(workdir, top + ".log"), "w") as handle:
+        with open(os.path.join(workdir, name + ".log"), "w") as handle:
             handle.write(text)
         if result.returncode != 0 or "fatal" in text.lower() or "error" in text.lower():
-            raise FitError("model run %s failed, see %s.log" % (top, top))
-        outputs[top] = os.path.join(workdir, top + ".txt")
+            raise FitError("model run %s failed, see %s.log" % (name, name))
+        outputs[name] = os.path.join(workdir, name + ".txt")
     return outputs
 
 
@@ -439,18 +452,27 @@ def main():
 
         # model runs
         outputs = run_model(workdir, parameters)
-        switch = model_fit.read_table(outputs["switch_run"], ["time", "gain", "make"])
-        make_time = float(numpy.max(switch["make"]))
-        model_switch = model_fit.switch_time(switch["time"], switch["gain"], edge_time(MODE_EDGE) + 5e-9,
-                                             make_time - LEAD, make_time + HOLD, 1e-9)
-        wake = model_fit.read_table(outputs["wakeup_run"], ["time", "vneg", "ok"])
+        mode_time = edge_time(MODE_EDGE) + 5e-9
+        for name, figure in (("switch_tx", "t_switch_model_us"), ("switch_rx", "t_switch_rx_model_us")):
+            switch = model_fit.read_table(outputs[name], ["time", "gain", "make"])
+            make_time = float(numpy.max(switch["make"]))
+            model_time = model_fit.switch_time(switch["time"], switch["gain"], mode_time,
+                                               make_time - LEAD, make_time + HOLD, 1e-9)
+            print("model: %s made at %.4g us" % (name, make_time * 1e6))
+            print("%s = %.5g" % (figure, model_time * 1e6))
+            if name == "switch_tx":
+                model_switch = model_time
+        wake = model_fit.read_table(outputs["wakeup"], ["time", "vneg", "ok", "tx", "term"])
         wake_ok = model_fit.crossing(wake["time"], wake["ok"], 0.5, 0.0, True)
         wake_rail = model_fit.crossing(wake["time"], wake["vneg"], -1.35, 0.0, False)
+        wake_make = model_fit.crossing(wake["time"], wake["tx"], 0.5, 0.0, True)
+        wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
+        droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
         settled = wake["time"] > wake["time"][-1] - 20e-6
-        print("model: TX made at %.4g us" % (make_time * 1e6))
-        print("t_switch_model_us = %.5g" % (model_switch * 1e6))
         print("wakeup_model_us = %.5g" % (wake_ok * 1e6))
         print("startup_model_us = %.5g" % (wake_rail * 1e6))
+        print("make_model_us = %.5g" % (wake_make * 1e6))
+        print("droop_model_mv = %.5g" % (droop * 1e3))
         print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
         print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
 

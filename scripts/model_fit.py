@@ -107,6 +107,30 @@ def fit_pump(rail, period, load, capacitance):
     return (intercept - drift) / -slope, tau
 
 
+def tap_threshold(reference, tap, rail):
+    """Rail at which a tap of a linear divider from reference to rail reaches 0 V.
+
+    The tap reads `tap` with the rail at `rail`, so it sits a fraction k of the way up.
+    """
+    if not reference > tap > rail:
+        raise FitError("tap %.4g V not between the rail %.4g V and the reference %.4g V" % (tap, rail, reference))
+    share = (tap - rail) / (reference - rail)
+    return -reference * share / (1.0 - share)
+
+
+def droop(time, rail, at, span):
+    """Rise of a negative rail over span after a mode change at `at`, from its last value before."""
+    time = numpy.asarray(time, dtype=float)
+    rail = numpy.asarray(rail, dtype=float)
+    if at + span > time[-1]:
+        raise FitError("the run ends %.4g s after the mode change, before %.4g s" % (time[-1] - at, span))
+    before = time < at
+    if not numpy.any(before):
+        raise FitError("no rail before the mode change at %.4g s" % at)
+    after = (time >= at) & (time <= at + span)
+    return float(numpy.max(rail[after])) - float(rail[before][-1])
+
+
 def switch_time(time, envelope, t_mode, t_from, t_end, step):
     """MODE edge to the last point below 90% of the final envelope, as the switching bench does."""
     time = numpy.asarray(time, dtype=float)

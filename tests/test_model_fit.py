@@ -134,6 +134,20 @@ class Pump(unittest.TestCase):
             model_fit.fit_pump([0, -0.1, -0.3, -0.7, -1.5], 250e-9, 0, 144e-12)
 
 
+class Divider(unittest.TestCase):
+    def test_known(self):
+        print("model fit: a tap at -0.05 V with the rail at -1.50 V and 1.25 V reference")
+        threshold = model_fit.tap_threshold(1.25, -0.05, -1.50)
+        share = 1.45 / 2.75
+        self.assertAlmostEqual(threshold, -1.25 * share / (1 - share), places=9)
+        self.assertAlmostEqual(threshold + (1.25 - threshold) * share, 0.0, places=9)
+
+    def test_tap_outside(self):
+        print("model fit: a tap below the rail must fail")
+        with self.assertRaises(FitError):
+            model_fit.tap_threshold(1.25, -1.6, -1.5)
+
+
 class SwitchTime(unittest.TestCase):
     time = numpy.arange(3.0e-6, 3.6e-6, 1e-9)
 
@@ -153,6 +167,28 @@ class SwitchTime(unittest.TestCase):
         print("model fit: no carrier must fail")
         with self.assertRaises(FitError):
             model_fit.switch_time(self.time, numpy.zeros_like(self.time), 2.0e-6, 3.0e-6, 3.55e-6, 1e-9)
+
+
+class Droop(unittest.TestCase):
+    def test_known(self):
+        print("model fit: a 120 mV droop after a mode change at 20 us")
+        time = numpy.arange(0, 40e-6, 10e-9)
+        rail = numpy.full_like(time, -1.48)
+        after = time >= 20e-6
+        rail[after] += 0.12 * numpy.exp(-(time[after] - 20e-6) / 3e-6)
+        self.assertAlmostEqual(model_fit.droop(time, rail, 20e-6, 10e-6), 0.12, delta=1e-3)
+
+    def test_before_change(self):
+        print("model fit: a rise before the mode change is not counted")
+        time = numpy.arange(0, 40e-6, 10e-9)
+        rail = numpy.where(time < 5e-6, -1.2, -1.48)
+        self.assertAlmostEqual(model_fit.droop(time, rail, 20e-6, 10e-6), 0.0, delta=1e-9)
+
+    def test_short_run(self):
+        print("model fit: a run that ends before the span must fail")
+        time = numpy.arange(0, 25e-6, 10e-9)
+        with self.assertRaises(FitError):
+            model_fit.droop(time, numpy.zeros_like(time), 20e-6, 10e-6)
 
 
 class Error(unittest.TestCase):
