@@ -68,5 +68,10 @@ extract: layout netlists
 layout-png: layout
 	klayout -zz -rd gds=build/layout/tx_arm.gds -rd png=doc/tx_arm_layout.png -r scripts/layout_png.py
 
+# fit the model at every corner and run the logic bench's sequences on it, recorded in doc/model_record.csv
+.PHONY: model-record
+model-record: build
+	scripts/model_record.sh
+
 clean:
 	rm -rf build

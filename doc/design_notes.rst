@@ -269,3 +269,38 @@ Measurements that read zero outside the run
    benches/probe.ctl) now fails on a missing node, a wrong output step, a
    burst outside the run and an envelope or probe below 1 mV. Its tests are
    in tests/test_measurements.py.
+
+Model lines fitted on the wrong part of their swing
+   The first fit of each gate line took its delay and time constant from the
+   20% and 80% points. A stack turning on conducts only above about 0.7 V,
+   two thirds of the way from VNEG to VDD, and the line is second order (RGCM,
+   then RG into each gate), so the fit missed the part that sets the
+   envelope. Lines turning on are now fitted between 50% and 90% of their
+   swing and lines turning off between 10% and 50%. A fitted delay below zero
+   is kept, and the model starts such a line part of the way along its
+   exponential, because an intra-assignment delay below zero stalled every
+   line in Icarus and left the enables unseen.
+
+Regulator thresholds read late on a ramp
+   A transient ramp of VNEG at 83 mV/us read the pumping threshold at
+   -1.58 V going down and -1.42 V going up, against about -1.48 V settled,
+   because the ready taps carry filter capacitors to VSS and the loop
+   decides once a clock. A DC sweep of the core instead needed gmin stepping
+   at every point and ran for over ten minutes. The model bench now reads
+   VREF and the three taps at one operating point and solves the linear
+   divider for the rail that puts each tap at 0 V (pumping -1.479 V, set
+   -1.404 V, clear -1.099 V at tt). The comparators' own offsets are not in
+   these figures.
+
+Icarus and strings
+   A ``case`` on a string took its first item whatever the name, so every
+   line of a parameter file set VDD and the rest kept their defaults, with
+   no error. Associative arrays with string keys do not elaborate. The model
+   compares names with ``if`` chains, keeps the names it has read in a fixed
+   array, and refuses a file that does not set each of its 54 fitted
+   parameters exactly once.
+
+Reset without an edge
+   A testbench that declares its reset as 0 gives the decoder no falling
+   edge, so its enables stay unknown until the first clock. The model's run
+   benches start the reset unknown and drive it low at time zero.

@@ -59,9 +59,10 @@ repeats them.
      - The decoder re-samples the mode at the make edge and stays in ISO one
        more clock if it changed.
      - Switching bench, TX to RX with the bits 1 ns either side of a clock
-       edge: 1.058 us at tt, 1.10 us worst. The logic-bench case with the bits
-       one clock apart waits for the logic bench (pending). Closed for the
-       transistors.
+       edge: 1.058 us at tt, 1.10 us worst. Logic bench (``logic``, Icarus and
+       Verilator): TX to RX and back with the bits 1 ns either side of an edge
+       and one clock apart, both orders, with the make checked on its exact
+       edge and no pattern but ISO before it, 0 failures. Closed.
    * - R5
      - An unregulated rail at ff reaches -1.95 V and puts 2.12 V across off
        devices.
@@ -139,9 +140,11 @@ repeats them.
        three clocks in a row; the port table allows 400 ns of skew.
      - Switching benches with the three-sample decoder, full run: 1.62 us
        worst into TX (bits caught on adjacent edges) and 1.33 us into RX,
-       against 2 us. The logic-bench cases
-       with the bits one and 1.6 clocks apart wait for the logic bench
-       (pending). Closed for the transistors.
+       against 2 us. Logic bench: TERM to ISO and TX to RX with the bits one
+       and 1.6 clocks apart in both orders, and MODE0 5 ns before one edge with
+       MODE1 5 ns after the next, 0 failures in Icarus and Verilator; the
+       planted two-sample decoder (tests/faults/decoder_two_samples.patch)
+       gives 90 failures in each. Closed.
    * - R9
      - In CI on a second eight-core machine the switching runs hit their
        20-minute limit and .ci/run took 48 minutes.
@@ -207,9 +210,9 @@ repeats them.
        -1.10 V, read on the clock and passed on while the clock is low), and
        the decoder holds TERM until then.
      - Row rail_at_make in the pump bench: VNEG at the TX make edge -1.367 V
-       worst (ss_hot) against -1.30 V. The logic-bench case with ready
-       withheld waits for the logic bench (pending). Closed for the
-       transistors.
+       worst (ss_hot) against -1.30 V. Logic bench: the ready flag withheld
+       after power-up and for 11 clocks in mid-run, with TX, RX and ISO asked
+       for, holds TERM with no other pattern, 0 failures. Closed.
    * - X1
      - The locked corners never pair slow transistors with high supply or
        fast ones with low supply, nor either with the other passive corner.

@@ -128,6 +128,16 @@ class Envelope(MeasurementCase):
         run = self.run_good("envelope_rise.sp")
         self.assert_times(run, [expected, expected])
 
+    def test_single(self):
+        expected = switching_us(100e-9, 1.1e-6, 20e-9, 40e-9)
+        print(f"envelope: one transition with its entries given twice, expect {expected:.5f} us once")
+        run = self.run_good("envelope_single.sp")
+        self.assert_times(run, [expected])
+
+    def test_single_unequal(self):
+        print("envelope: one transition named for two unequal entries must fail")
+        self.run_bad("envelope_single_unequal.sp", "transitions named")
+
     def test_delayed(self):
         expected = switching_us(100e-9, 1.1e-6, 250e-9, 30e-9)
         print(f"envelope: rise 250 ns after make with 30 ns time constant, expect {expected:.5f} us twice")
