@@ -125,6 +125,8 @@ def lines_deck(header, netlist):
               ".option klu method=gear", "", ".control", "set num_threads=1",
               "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
               + " ".join("v(%s)" % node for node in GATE_NODES.values()),
+              "* a failed operating point falls back to a 500 us transient one, in which the divider settles",
+              "optran 1 1 1 1u 500u 0",
               "tran 1n %.6e 0 1n" % end_lines,
               "linearize",
               "let ant = v(ANT)", "let tx = v(TX)", "let rx = v(RX)", "let tn = v(xcore.xterm.tn)",
@@ -251,7 +253,9 @@ def run_ngspice(workdir, name, text):
         raise FitError("ngspice exited with %d on %s, see %s" % (result.returncode, name, log))
     for line in output.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "error:" in lowered or "failed" in lowered:
+        # gmin and source stepping report their own failures before optran takes over
+        stepping = "stepping failed" in lowered
+        if lowered.startswith("error") or "error:" in lowered or ("failed" in lowered and not stepping):
             raise FitError("%s: %s" % (name, line.strip()))
     return output
 
