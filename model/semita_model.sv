@@ -22,31 +22,31 @@ module semita_model (
   localparam int TXS = 0, TXH = 1, RXS = 2, RXH = 3, TS = 4;
   localparam real PI = 3.141592653589793;
 
-  // parameters, typical corner unless a parameter file is given
+  // parameters, the fit at tt unless a parameter file is given
   // The model bench fits every value below from block runs at its own corner and passes them
-  // with +model_params=FILE, one "name value" pair a line.
-  real vdd          = 1.8;      // V
-  real step_ns      = 1.0;      // integration step
-  real freq_hz      = 2.45e9;
-  real r_port       = 50.0;     // ohm
-  real r_bank       = 49.5;     // termination bank at the trim code, ohm
-  real pump_vinf    = -1.70;    // pump's open-circuit rail, V
-  real pump_tau_us  = 9.0;      // pump output resistance times reservoir
-  real c_res_pf     = 144.0;    // reservoir
-  real i_load_ua    = 0.3;      // rail load, added 0.2 uA included
-  real target_v     = -1.48;    // regulation threshold
-  real ready_set_v  = -1.40;    // RAIL_OK set below
-  real ready_clear_v = -1.10;   // RAIL_OK cleared above
-  real vneg_start   = 0.0;      // rail at power-up
-  real delay_on  [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};     // enable edge to line start, ns
-  real delay_off [5] = '{40.0, 40.0, 40.0, 40.0, 40.0};
-  real tau_on    [5] = '{110.0, 60.0, 110.0, 60.0, 200.0};  // line towards VDD, ns
-  real tau_off   [5] = '{110.0, 60.0, 110.0, 60.0, 200.0};  // line towards VNEG, ns
-  real vth       [5] = '{0.3, 0.3, 0.3, 0.3, 0.3};          // gate where the stack starts to conduct
-  real ron       [5] = '{6.5, 13.0, 6.5, 13.0, 3.2};        // on resistance, gate at VDD, ohm
-  real coff_ff   [5] = '{90.0, 50.0, 90.0, 50.0, 170.0};    // off capacitance
-  real q_off_pc  [5] = '{2.0, 1.0, 2.0, 1.0, 4.0};          // charge into VNEG, line to VNEG
-  real q_on_pc   [5] = '{0.2, 0.1, 0.2, 0.1, 0.4};          // charge into VNEG, line to VDD
+  // with +model_params=FILE, one "name value" pair a line. Stacks are txs, txh, rxs, rxh, ts.
+  real vdd           = 1.8;      // V
+  real step_ns       = 1.0;      // integration step
+  real freq_hz       = 2.45e9;
+  real r_port        = 50.0;     // ohm
+  real r_bank        = 48.15;    // termination bank at the mid trim code, ohm
+  real pump_vinf     = -2.974;   // pump's open-circuit rail over its start-up, V
+  real pump_tau_us   = 29.12;    // pump output resistance times reservoir
+  real c_res_pf      = 145.4;    // reservoir
+  real i_load_ua     = 0.887;    // rail load, the added 0.2 uA included
+  real target_v      = -1.479;   // pumping threshold
+  real ready_set_v   = -1.404;   // RAIL_OK set below
+  real ready_clear_v = -1.099;   // RAIL_OK cleared above
+  real vneg_start    = 0.0;      // rail at power-up
+  real delay_on  [5] = '{-29.38, -12.49, -17.26, -9.16, -60.75};  // enable edge to line start, ns
+  real delay_off [5] = '{4.33, 2.83, 3.24, 2.51, 7.26};
+  real tau_on    [5] = '{84.85, 42.86, 52.66, 33.03, 158.2};      // line towards VDD, ns
+  real tau_off   [5] = '{57.77, 29.32, 35.64, 22.35, 104.5};      // line towards VNEG, ns
+  real vth       [5] = '{0.695, 0.742, 0.712, 0.784, 0.783};      // gate where the stack conducts
+  real ron       [5] = '{4.746, 9.453, 5.927, 9.444, 2.034};      // gate at VDD, ohm
+  real coff_ff   [5] = '{155.7, 433.0, 76.35, 343.7, 153.8};      // off, with the port node's load
+  real q_off_pc  [5] = '{10.19, 5.558, 6.485, 5.266, 16.07};      // into VNEG, line to VNEG
+  real q_on_pc   [5] = '{0.194, 0.158, 0.198, 0.180, 0.102};      // into VNEG, line to VDD
 
   // state
   logic [4:0] enable;
