@@ -53,11 +53,16 @@ for corner in corners:
         rows.append((corner, "model", name, value, "ok"))
     log = os.path.join(out, "logic_%s.log" % corner)
     found = []
+    reason = "no log"
     if os.path.exists(log):
         with open(log) as handle:
-            found = [figure.match(line).groups() for line in handle if figure.match(line)]
+            lines = handle.read().splitlines()
+        found = [figure.match(line).groups() for line in lines if figure.match(line)]
+        notes = [line.split(":", 1)[1].strip() for line in lines
+                 if line.startswith("logic: ") and ("expected makes" in line or "bench incomplete" in line)]
+        reason = "; ".join(note.replace(",", "") for note in notes[-2:]) or "no figures"
     if not found:
-        rows.append((corner, "logic", "", "", "failed: no figures, see %s" % log))
+        rows.append((corner, "logic", "", "", "failed: %s" % reason))
         failures += 1
     for name, value in found:
         bad = name in ("failures", "reset_unknowns") and value != "0"
