@@ -24,13 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 # build both forms of the decoder
 decoder: build/decoder/decoder_gates.spice build/decoder/decoder.vvp
 
-# synthesise the decoder and write its gates as SPICE with the kit CDL as masters
-build/decoder/decoder_gates.spice: rtl/decoder.sv scripts/build_decoder.sh scripts/synth_decoder.tcl scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
-	scripts/build_decoder.sh gates
+# place and route the decoder in the stock OpenROAD flow and write its gates as SPICE
+build/decoder/decoder_gates.spice: rtl/decoder.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl scripts/flow_decoder.sh scripts/write_decoder_cdl.tcl scripts/wrap_decoder_cdl.py
+	scripts/flow_decoder.sh
 
 # compile the decoder RTL for d_cosim
 build/decoder/decoder.vvp: rtl/decoder.sv scripts/build_decoder.sh
-	scripts/build_decoder.sh cosim
+	scripts/build_decoder.sh
 
 # run the main benches at the typical corner
 tt: build

@@ -269,3 +269,57 @@ Measurements that read zero outside the run
    benches/probe.ctl) now fails on a missing node, a wrong output step, a
    burst outside the run and an envelope or probe below 1 mV. Its tests are
    in tests/test_measurements.py.
+
+Decoder in the OpenROAD flow
+----------------------------
+
+Delay cells at the ports
+   The first run of the stock flow buffered every port with
+   ``clkdlybuf4s15_1``, a delay buffer with slow edges into the level
+   shifters. The flow now names ``buf_1`` for the port buffers.
+
+Hold buffers from the setup margin
+   A clock uncertainty of 0.25 ns applied to hold as well, and with the
+   0.1 ns hold margin the flow put nine ``dlygate4sd3_1`` cells between
+   registers. The uncertainty is now 0.25 ns for setup and 0.05 ns for
+   hold, no hold buffer is inserted, and the worst hold slack is 0.18 ns
+   at the fast corner.
+
+Function bench slowed by the flow's netlist
+   With the flow's first netlist (58 cells after the two fixes above) the
+   function bench took 165 s at tt against 113 s for the 36-cell Yosys
+   netlist, and the idd bench read 2.53 uA against 1.92 uA. The speed
+   mapping and the adder map gave ``_4`` gates and half adders, and the
+   clock tree was three ``clkbuf_8`` cells and a dummy load. Area mapping
+   without the adder map, and no drive above 2, left a clock tree of three
+   ``clkbuf_2`` cells, which still cost 54% on the decoder alone (a 30-period
+   ngspice run of the decoder, 59 s against 38 s). Hand-edited copies of
+   that netlist placed the cost. With the tree bypassed, the run took 38 s.
+   With the root buffer alone it took 38 s, and with every register on one
+   leaf it took 62 s. The second buffer stage costs the time, and the two
+   groups of leaves do not. The clock-tree synthesis builds a root and two
+   leaves whatever its clustering options, so flow/post_cts.tcl bypasses
+   the leaves and the root drives all 15 registers (0.05 ns of skew). In the
+   whole function deck, run by hand beside the old netlist, this takes 7%
+   more Newton iterations and 11% more time (128 s against 115 s). A tree of
+   three ``clkbuf_1`` took 11% more iterations. Wall times of ``signoff sim``
+   varied by half with the load of the machine, so the iterations are the
+   figure to compare.
+
+Constraint check read inverted
+   OpenSTA's ``check_setup`` returns 1 when it finds nothing, and the flow
+   bench first stopped on a clean design. The bench now stops on 0, which an
+   SDC without RAIL_OK's input delay gives.
+
+Idd bench stuck in ISO with the flow's netlist (open)
+   With the flow's netlist the idd bench at tt ends in ISO (pattern 10)
+   instead of TX. The break is made, and on the next edge ``samples[0]``
+   falls in one 0.32 ns step while its clock is still at 0.06 V, so
+   ``samples[1]`` misses its count. The likely cause is the bench's loose
+   integration (5 ns steps, the default trtol) on a sharper ``clk_buf``
+   edge, since the decoder now loads that net with one buffer instead of 15
+   register clock pins. The same netlist decodes every mode in the function bench
+   (``trtol=1``), and a tree of three ``clkbuf_1`` fails in the same way.
+   With ``trtol=1`` or 3 the idd bench makes TX but its supply measurement
+   finds no whole pump burst after 8 us, even in a 25 us run. The idd bench
+   is not changed yet, so the supply_current row is not measured.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Decoder CDL to a SPICE subcircuit with supplies."""
 
-import os
 import re
 import sys
 
@@ -17,7 +16,9 @@ PORTS = {
     "en_rxh": "EN_RXH",
     "en_ts": "EN_TS",
 }
+SUPPLY_PORTS = {"VDD", "VSS"}
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
+ORDER = ["CLK", "RST_N", "RAIL_OK", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
 
 
 def logical_lines(path):
@@ -32,26 +33,50 @@ def logical_lines(path):
     return lines
 
 
-def master_pins(path):
-    pins = {}
+class Master:
+    def __init__(self, pins):
+        self.pins = pins
+        self.outputs = set()
+        self.devices = 0
+
+
+def read_masters(path):
+    masters = {}
+    current = None
     for line in logical_lines(path):
         words = line.split()
-        if words and words[0].upper() == ".SUBCKT":
-            pins[words[1]] = words[2:]
-    return pins
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            current = masters[words[1]] = Master(words[2:])
+        elif keyword == ".ENDS":
+            current = None
+        elif current is None:
+            continue
+        elif keyword == "*.PININFO":
+            current.outputs |= {word.split(":")[0] for word in words[1:] if word.endswith(":O")}
+        elif not line.startswith("*"):
+            current.devices += 1
+    return masters
+
+
+def plain(name):
+    return re.sub(r"[\[\]$]", "_", name.replace("\\", ""))
 
 
 def node(name):
+    name = name.replace("\\", "")
     if name in PORTS:
         return PORTS[name]
-    return re.sub(r"[\[\]]", "_", name)
+    return plain(name)
 
 
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: wrap_decoder_cdl.py DECODER_CDL KIT_CDL OUT_SPICE")
     decoder_cdl, kit_cdl, out_path = sys.argv[1:]
-    masters = master_pins(kit_cdl)
+    masters = read_masters(kit_cdl)
 
     # collect the instances of the decoder subcircuit
     ports = None
@@ -62,7 +87,7 @@ def main():
             continue
         keyword = words[0].upper()
         if keyword == ".SUBCKT":
-            ports = words[2:]
+            ports = [port for port in words[2:] if port not in SUPPLY_PORTS]
         elif keyword == ".ENDS":
             break
         elif ports is not None and keyword.startswith("X"):
@@ -73,24 +98,38 @@ def main():
         sys.exit("error: no cell instances in " + decoder_cdl)
 
     # tie supply pins and rename nets
+    # Taps, fillers and antenna diodes have no devices in the kit CDL and are left out. Decaps
+    # are real capacitance and stay, though the flow's filler list places none.
     body = []
+    empty = 0
     for words in instances:
-        name, pins, master = words[0], words[1:-1], words[-1]
-        if master not in masters or len(masters[master]) != len(pins):
-            sys.exit(f"error: {name} does not fit master {master}")
-        nets = [SUPPLIES.get(pin, None) or node(net) for pin, net in zip(masters[master], pins)]
-        unconnected = [pin for pin, net in zip(masters[master], nets) if net.startswith("_unconnected")]
-        if unconnected:
-            sys.exit(f"error: {name} leaves {unconnected} open")
-        body.append(" ".join([name] + nets + [master]))
+        name, pins, master_name = words[0], words[1:-1], words[-1]
+        master = masters.get(master_name)
+        if master is None or len(master.pins) != len(pins):
+            sys.exit(f"error: {name} does not fit master {master_name}")
+        if master.devices == 0:
+            empty += 1
+            continue
+        nets = []
+        for pin, net in zip(master.pins, pins):
+            if pin in SUPPLIES:
+                nets.append(SUPPLIES[pin])
+            elif not net.startswith("_unconnected"):
+                nets.append(node(net))
+            elif pin in master.outputs:
+                nets.append(f"open_{plain(name)}_{pin}")
+            else:
+                sys.exit(f"error: {name} leaves input {pin} open")
+        body.append(" ".join([plain(name)] + nets + [master_name]))
+    if not body:
+        sys.exit("error: no cell with devices in " + decoder_cdl)
 
-    order = ["CLK", "RST_N", "RAIL_OK", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
     with open(out_path, "w") as out:
-        out.write("* semita-switch decoder, sky130_fd_sc_hd gates\n\n")
-        out.write(".subckt decoder " + " ".join(order) + "\n")
+        out.write("* semita-switch decoder, sky130_fd_sc_hd gates placed and routed by OpenROAD\n\n")
+        out.write(".subckt decoder " + " ".join(ORDER) + "\n")
         out.write("\n".join(body) + "\n")
         out.write(".ends decoder\n")
-    print(f"wrote {out_path} with {len(body)} cells")
+    print(f"wrote {out_path} with {len(body)} cells, {empty} cells without devices left out")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,11 @@
-# Decoder gate netlist to CDL
+# Routed decoder to CDL
 
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-set out_dir build/decoder
 
-# read the kit views and the synthesised netlist
-read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef $kit/lef/sky130_fd_sc_hd.lef
+# read the final database of the flow
 read_liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_verilog $out_dir/decoder_gates.v
-link_design decoder
+read_db $::env(DECODER_RESULTS)/6_final.odb
 
 # write with the kit CDL as masters
-write_cdl -masters $kit/cdl/sky130_fd_sc_hd.cdl $out_dir/decoder.cdl
-puts "wrote $out_dir/decoder.cdl"
+write_cdl -masters $kit/cdl/sky130_fd_sc_hd.cdl $::env(DECODER_CDL)
+puts "wrote $::env(DECODER_CDL)"

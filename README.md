@@ -75,14 +75,15 @@ its typical row sets. The insertion loss at ss_hot (1.06 dB) is over the 1.0 dB 
 inside the specification's 1.5 dB. The TERM to TX droop (125 to 135 mV from the settled rail in the rail bench) is over
 the plan's 0.1 V budget, inside the rail_after_term row.
 
-The real-number model, the decoder's logic bench, reset test and flow, two of the four planted
-faults and the datasheet are not built yet. Every row that is missed or not yet measured is listed
-with its reason in `signoff/pending`.
+The real-number model, the decoder's logic bench and reset test, two of the four planted faults and
+the datasheet are not built yet. Every row that is missed or not yet measured is listed with its
+reason in `signoff/pending`, the three rows of the decoder's flow included, although the flow bench
+now meets them (see Decoder flow).
 
 ## Commands
 
 ```
-make          # netlist the leaves, build the decoder, draw and extract the transmit arm, run every bench at tt
+make          # netlist the leaves, place and route the decoder, draw and extract the transmit arm, run every bench at tt
 make check    # run the tests, then signoff run on each configuration in signoff/
 make layout   # draw the transmit arm into build/layout
 make trim     # the production trim over the five corners and 20 mismatch samples, into doc/trim_record.csv
@@ -93,7 +94,8 @@ merge on their own. `make layout-png` redraws doc/tx_arm_layout.png with KLayout
 
 ## Tools
 
-The build needs ngspice 45, xschem, Magic, Netgen, Yosys with read_slang, OpenROAD, Icarus Verilog,
+The build needs ngspice 45, xschem, Magic, Netgen, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog,
 Python 3 with NumPy, KLayout for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the
 sign-off tool `signoff`. Continuous integration runs `.ci/run`, which installs its Debian packages,
 calls `make check` and prints `signoff/pending`. The last line of `signoff run` is its verdict, and
@@ -184,6 +186,43 @@ reference and the compensated divider settle. Magic lists each of the transmit a
 a device; `make extract` merges parallel fingers into 12 devices with m, which halves the time of
 every bench that holds the arm and gives the same figures.
 
+## Decoder flow
+
+`make decoder`, and so `make build`, runs rtl/decoder.sv through the stock OpenROAD-flow-scripts
+Makefile for sky130hd (scripts/flow_decoder.sh with flow/config.mk, flow/constraint.sdc and
+flow/post_cts.tcl). The flow works in build/flow and leaves `$FLOW_HOME` untouched. Its final
+database is then written as CDL with the kit's cells as masters and wrapped as the `decoder`
+subcircuit in build/decoder/decoder_gates.spice, which the function and idd benches include. The tap
+cells are left out of that netlist because the kit's CDL gives them no devices. The flow places no
+decap cells.
+
+| setting | value |
+|---|---|
+| clock | 4 MHz, uncertainty 0.25 ns for setup and 0.05 ns for hold |
+| timing corners | ss 1.60 V 100 C (slow) and ff 1.95 V -40 C (fast), 5% derates, hold margin 0.1 ns |
+| MODE, RAIL_OK, RST_N | asynchronous, bounded by one period, no hold or removal check |
+| enables | 50 ns output budget, 30 fF load |
+| cells | area mapping, drives of 1 and 2, buf_1 at the ports, one clkbuf_2 for the clock |
+| die | 60 x 60 um |
+
+The clock-tree synthesis always builds a root and two leaf buffers, and post_cts.tcl bypasses the
+leaves: a second clock stage made the function bench about a third slower (doc/design_notes.rst).
+The flow bench (scripts/flow_figures.py, tested in tests/test_flow_figures.py) reads the flow's final
+database and parasitics, loads one corner's Liberty at a time in OpenROAD and prints the routing
+violations and the worst of setup and hold slack at each corner. It does not rerun the flow.
+
+| figure | limit | value |
+|---|---|---|
+| violations (routing DRC, antenna, unrouted nets) | at most 0 | 0 |
+| slack_slow_ns | at least 0 | 0.699 ns (hold, synchroniser) |
+| slack_fast_ns | at least 0 | 0.183 ns (hold, synchroniser) |
+
+The figures come from `signoff sim signoff/semita_switch.toml flow` on the routed design of one
+`make build`. With this netlist the function bench still decodes every mode, but the idd bench ends
+in ISO at tt and measures no supply current (doc/design_notes.rst). The flow took 81 to 94 s in eight runs on this machine (`make build` from an empty build folder
+102 s) and gives 63 cells: 15
+registers, 37 gates, 10 buffers at the ports and on the reset net, and one clock buffer.
+
 ## Layout
 
 layout/tx_arm.tcl draws the transmit arm in Magic: both stacks with their resistors, MIM capacitors
@@ -199,9 +238,10 @@ signoff/tx_arm.toml checks it (DRC, LVS, a capacitance-only extraction and the a
 | `xschem/` | leaf cells: tx_arm, rx_arm, term_arm, level_shifter, charge_pump, rail_regulator |
 | `spice/` | semita_core and semita_switch, the decoder's d_cosim wrapper |
 | `rtl/` | decoder |
+| `flow/` | the decoder's OpenROAD flow configuration, constraints and clock-tree step |
 | `layout/` | Magic script of the transmit arm |
 | `benches/` | testbenches and their shared measurement code |
-| `scripts/` | decoder build, trim procedure and sweep, finger merge, layout picture |
+| `scripts/` | decoder flow and model build, flow bench, trim procedure and sweep, finger merge, layout picture |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, crossed corners, trim record, layout picture |
