@@ -33,8 +33,8 @@ rrx RX 0 50
 
 .include $ROOT/benches/switch_start.sp
 
-* use KLU, about twice as fast as the default solver on this netlist
-.option klu
+* use KLU, about twice as fast as the default solver on this netlist, and gear integration
+.option klu method=gear
 
 .control
 set num_threads=1

@@ -346,15 +346,16 @@ Constraint check read inverted
    bench first stopped on a clean design. The bench now stops on 0, which an
    SDC without RAIL_OK's input delay gives.
 
-Idd bench stuck in ISO with the flow's netlist (open)
-   With the flow's netlist the idd bench at tt ends in ISO (pattern 10)
-   instead of TX. The break is made, and on the next edge ``samples[0]``
-   falls in one 0.32 ns step while its clock is still at 0.06 V, so
-   ``samples[1]`` misses its count. The likely cause is the bench's loose
-   integration (5 ns steps, the default trtol) on a sharper ``clk_buf``
-   edge, since the decoder now loads that net with one buffer instead of 15
-   register clock pins. The same netlist decodes every mode in the function bench
-   (``trtol=1``), and a tree of three ``clkbuf_1`` fails in the same way.
-   With ``trtol=1`` or 3 the idd bench makes TX but its supply measurement
-   finds no whole pump burst after 8 us, even in a 25 us run. The idd bench
-   is not changed yet, so the supply_current row is not measured.
+Idd bench stuck in ISO with the flow's netlist
+   With the flow's netlist the idd bench at tt ended in ISO (pattern 10)
+   instead of TX. The break was made, and on the next edge ``samples[0]``
+   fell in one 0.32 ns step while its clock was still at 0.06 V, so
+   ``samples[1]`` missed its count. The decoder now loads ``clk_buf`` with
+   one buffer instead of 15 register clock pins, and the trapezoidal rule
+   at the bench's 5 ns step let the register's internal node ring through.
+   The same netlist decoded every mode in the function bench (``trtol=1``).
+   With ``trtol=1`` or 3 the bench made TX, but its supply measurement found
+   no whole pump burst after 8 us. The idd bench now integrates with gear, as
+   the switching benches do: TX is made and the supply reads 1.80 uA at tt
+   (1.92 uA with the synthesised netlist and the trapezoidal rule), in
+   165 s.
