@@ -351,8 +351,8 @@ Idd bench stuck in ISO with the flow's netlist
    instead of TX. The break was made, and on the next edge ``samples[0]``
    fell in one 0.32 ns step while its clock was still at 0.06 V, so
    ``samples[1]`` missed its count. The decoder now loads ``clk_buf`` with
-   one buffer instead of 15 register clock pins, and the trapezoidal rule
-   at the bench's 5 ns step let the register's internal node ring through.
+   one buffer instead of 15 register clock pins, and under the trapezoidal
+   rule at the bench's 5 ns step a register flipped with its clock low.
    The same netlist decoded every mode in the function bench (``trtol=1``).
    With ``trtol=1`` or 3 the bench made TX, but its supply measurement found
    no whole pump burst after 8 us. The idd bench now integrates with gear, as
