@@ -49,6 +49,12 @@ check: build test
 trim: build
 	scripts/trim_sweep.sh
 
+# datasheet curves: the runs of doc/plots/plots.toml into build/plots, then the pictures in doc/plots
+.PHONY: plots
+plots: build
+	scripts/plot_runs.sh
+	python3 scripts/plots.py build/plots doc/plots
+
 # draw the transmit arm in Magic; the script writes only into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-png

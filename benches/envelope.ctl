@@ -108,6 +108,20 @@ if ready
         let worst = t_switch
       end
     end
+
+    * write the burst's envelope, one point a carrier period, and its marks for the datasheet
+    if good
+      let data_first = floor((t_from - env_first)/spacing)
+      let data_last = floor((t_end - env_first)/spacing)
+      let data_time = env_time[data_first, data_last]
+      let data_value = env[data_first, data_last]
+      let data_stride = 16
+      set data_file = envelope_{$name}.dat
+.include $ROOT/benches/plot_wave.ctl
+      set data_marks = ( t_mode t_make t90 final )
+      set data_file = envelope_{$name}_marks.dat
+.include $ROOT/benches/plot_marks.ctl
+    end
     let pass = pass + 1
   end
 

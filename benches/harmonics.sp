@@ -27,7 +27,9 @@ xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VN
 .nodeset v(xcore.g_ts)=-1.35 v(xcore.b_ts)=-1.35
 
 * +10 dBm available: 2 V peak EMF behind 50 ohm
-vsrc src 0 dc 0 sin(0 2 2.45e9)
+* The datasheet's curves set pin_dbm with signoff sim --at. At 10 the EMF is exactly 2 V.
+.param pin_dbm = 10
+vsrc src 0 dc 0 sin(0 {2*pwr(10, (pin_dbm - 10)/20)} 2.45e9)
 rtx src TX 50
 rant ANT 0 50
 rrx RX 0 50

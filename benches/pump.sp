@@ -86,5 +86,13 @@ if pattern ne 18
   echo "error: the enables end at pattern $&pattern, not TX"
   quit 1
 end
+
+* write the rail every 50 ns for the datasheet
+linearize v(VNEG)
+let data_time = time
+let data_value = v(VNEG)
+let data_stride = 10
+set data_file = pump_vneg.dat
+.include $ROOT/benches/plot_wave.ctl
 .endc
 .end

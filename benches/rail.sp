@@ -42,5 +42,19 @@ else
   let cycles_window_us = (t_burst_last - t_burst_first)/1u
   print cycles_window_us
 end
+
+* write the rail every 20 ns and the step's edges for the datasheet
+* The break and make edges come 5 ns after clock edges 250 and 253, as rail_core.sp drives them.
+let t_break_enable = t_break + 5n
+let t_make_enable = t_break + 3*250n + 5n
+set data_marks = ( t_break_enable t_make_enable )
+set data_file = rail_marks.dat
+.include $ROOT/benches/plot_marks.ctl
+linearize v(VNEG)
+let data_time = time
+let data_value = v(VNEG)
+let data_stride = 4
+set data_file = rail_vneg.dat
+.include $ROOT/benches/plot_wave.ctl
 .endc
 .end
