@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots"""
 
+import io
 import os
 import sys
 
@@ -8,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import plot_data as data  # noqa: E402
@@ -31,8 +33,12 @@ def stamp(root, folders):
 
 def save(figure, out, name):
     path = os.path.join(out, name)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+
+    # store a 64-colour palette, a third of the size of matplotlib's own RGBA file
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
     print(f"plots: wrote {path}, {os.path.getsize(path) // 1024} kB")
 
 
@@ -54,7 +60,7 @@ def insertion_loss(runs, out):
         axes.set_xlabel("frequency (GHz)")
         axes.set_ylabel(label)
     loss.legend()
-    figure.suptitle(f"rf_sweep, TX mode, VNEG -1.35 V, five corners, {view}, commit {commit}", fontsize=8)
+    figure.suptitle(f"rf_sweep, TX mode, VNEG -1.35 V, five corners\n{view}, commit {commit}", fontsize=8)
     figure.tight_layout()
     save(figure, out, "rf_sweep.png")
 
@@ -80,53 +86,68 @@ def harmonics(runs, out):
 
     axes.axhline(-45, color="grey", linestyle="--")
     axes.axhline(-55, color="grey", linestyle=":")
+    axes.annotate("H2 limit", (0, -45), xytext=(0, -47.5), fontsize=7)
+    axes.annotate("H3 stretch limit", (0, -55), xytext=(0, -57.5), fontsize=7)
     axes.axvline(10, color="grey", linestyle=":")
     axes.set_xlabel("available power at TX (dBm)")
     axes.set_ylabel("harmonic at ANT (dBc)")
     axes.legend(ncol=2)
-    axes.set_title(f"harmonics, TX mode, VNEG -1.35 V, tt and ss_hot, {view}, commit {commit}")
+    axes.set_title(f"harmonics, TX mode, VNEG -1.35 V, tt and ss_hot\n{view}, commit {commit}")
     figure.tight_layout()
     save(figure, out, "harmonics.png")
 
 
-def envelope(axes, folder, transition, corner):
+def envelope(folder, transition):
     base = os.path.join(folder, f"envelope_{transition}")
     marks = data.read_marks(base + "_marks.dat", ["t_mode", "t_make", "t90", "final"])
     wave = data.read_columns(base + ".dat", ["time", "value"])
-    times = data.shift(wave["time"], marks["t_mode"])
-    share = data.normalise(wave["value"], marks["final"])
-    colour = COLOURS[corner]
-    make = (marks["t_make"] - marks["t_mode"]) / 1e-6
-    settled = (marks["t90"] - marks["t_mode"]) / 1e-6
-    axes.plot(times, share, color=colour, label=f"{corner}, 90% at {settled:.3f} us")
-    axes.axvline(make, color=colour, linestyle="--", linewidth=0.8)
-    axes.plot([settled], [0.9], "o", color=colour, markersize=4)
-    return make
+    return marks, wave
 
 
 def switching(runs, out):
     root = os.path.join(runs, "switching")
-    figure, panes = plt.subplots(1, 2, figsize=(7, 3), sharey=True)
+    figure, panes = plt.subplots(2, 2, figsize=(7, 5), sharey=True)
     folders = []
     cases = (("switching", "rx-tx", "RX to TX, envelope at ANT"),
              ("switching_rx", "tx-rx", "TX to RX, envelope at RX"))
-    for axes, (bench, transition, label) in zip(panes, cases):
-        makes = []
+    for column, (bench, transition, label) in enumerate(cases):
+        whole, zoom = panes[0][column], panes[1][column]
         for corner in ("tt", "ss_hot"):
             folder = data.run_folder(root, bench, corner)
-            makes.append(envelope(axes, folder, transition, corner))
             folders.append(folder)
-        axes.axvline(0, color="grey", linewidth=0.8)
-        axes.axhline(0.9, color="grey", linestyle=":")
-        axes.annotate("MODE edge", (0, 0.5), xytext=(0.05, 0.5), fontsize=7)
-        axes.annotate("make edge", (makes[0], 0.2), xytext=(makes[0] - 0.55, 0.2), fontsize=7)
-        axes.set_xlim(-0.05, max(makes) + 0.45)
-        axes.set_xlabel("time from the MODE edge (us)")
-        axes.set_title(f"{bench}: {label}")
-        axes.legend(loc="upper left")
-    panes[0].set_ylabel("2.45 GHz envelope / final")
+            marks, wave = envelope(folder, transition)
+            share = data.normalise(wave["value"], marks["final"])
+            colour = COLOURS[corner]
+
+            # whole transition from the MODE edge, in microseconds
+            make = (marks["t_make"] - marks["t_mode"]) / 1e-6
+            settled = (marks["t90"] - marks["t_mode"]) / 1e-6
+            whole.plot(data.shift(wave["time"], marks["t_mode"]), share, color=colour,
+                       label=f"{corner}, 90% at {settled:.3f} us")
+            whole.axvline(make, color=colour, linestyle="--", linewidth=0.8)
+            whole.plot([settled], [0.9], "o", color=colour, markersize=4)
+
+            # the rise from the make edge, in nanoseconds
+            zoom.plot(data.shift(wave["time"], marks["t_make"], 1e-9), share, color=colour,
+                      label=f"{corner}, 90% {(marks['t90'] - marks['t_make']) / 1e-9:.0f} ns after make")
+            zoom.plot([(marks["t90"] - marks["t_make"]) / 1e-9], [0.9], "o", color=colour, markersize=4)
+        whole.axvline(0, color="black", linestyle="-.", linewidth=0.8)
+        whole.annotate("MODE edge", (0, 0.55), xytext=(0.04, 0.55), fontsize=7)
+        whole.annotate("make edge", (make, 0.3), xytext=(make - 0.5, 0.3), fontsize=7)
+        whole.set_xlim(-0.1, make + 0.45)
+        whole.set_xlabel("time from the MODE edge (us)")
+        whole.set_title(f"{bench}: {label}")
+        whole.legend(loc="upper left")
+        zoom.axvline(0, color="grey", linestyle="--", linewidth=0.8)
+        zoom.set_xlim(-20, 260)
+        zoom.set_xlabel("time from the make edge (ns)")
+        zoom.legend(loc="lower right")
+        for axes in (whole, zoom):
+            axes.axhline(0.9, color="grey", linestyle=":")
+    for row in panes:
+        row[0].set_ylabel("2.45 GHz envelope / final")
     commit, view = stamp(root, folders)
-    figure.suptitle(f"switching and switching_rx, 0 dBm carrier gated on 100 ns before the make edge, "
+    figure.suptitle(f"switching and switching_rx, 0 dBm carrier from 100 ns before the make edge\n"
                     f"{view}, commit {commit}", fontsize=8)
     figure.tight_layout()
     save(figure, out, "switching.png")
@@ -152,7 +173,7 @@ def startup(runs, out):
     axes.set_xlabel("time from the first CLK edge (us)")
     axes.set_ylabel("VNEG (V)")
     axes.legend(loc="upper right")
-    axes.set_title(f"pump, power-up into TX, 0.2 uA on VNEG, {view}, commit {commit}")
+    axes.set_title(f"pump, power-up into TX, 0.2 uA on VNEG, tt, ss_cold and ff_hot\n{view}, commit {commit}")
     figure.tight_layout()
     save(figure, out, "vneg_startup.png")
 
@@ -181,7 +202,8 @@ def rail_step(runs, out):
     axes.set_xlabel("time from the break of TERM (us)")
     axes.set_ylabel("VNEG (V)")
     axes.legend(loc="lower left")
-    axes.set_title(f"rail (deck benches/rail.sp), TERM to TX, 0.2 uA on VNEG, {view}, commit {commit}")
+    axes.set_title(f"rail (as rail_trace), TERM to TX, 0.2 uA on VNEG, tt, ss_hot and ff_cold\n"
+                   f"{view}, commit {commit}")
     figure.tight_layout()
     save(figure, out, "rail_step.png")
 
@@ -209,7 +231,8 @@ def termination(out):
     axes.set_xticklabels(CORNERS)
     axes.set_ylabel("ANT resistance in TERM (ohm)")
     axes.legend(loc="upper left")
-    axes.set_title(f"trim record (make trim), nominal and 20 samples a corner, {view} TX arm, commit {commit}")
+    axes.set_title(f"trim (make trim), five corners, nominal and 20 mismatch samples each\n"
+                   f"{view} TX arm, commit {commit}")
     figure.tight_layout()
     save(figure, out, "termination.png")
 
