@@ -34,11 +34,12 @@ def stamp(root, folders):
 def save(figure, out, name):
     path = os.path.join(out, name)
 
-    # store a 64-colour palette, a third of the size of matplotlib's own RGBA file
+    # store a palette image, about a quarter of the size of matplotlib's own RGBA file
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+    image = Image.open(buffer).convert("RGB")
+    image.quantize(colors=128, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
     print(f"plots: wrote {path}, {os.path.getsize(path) // 1024} kB")
 
 
@@ -193,12 +194,13 @@ def rail_step(runs, out):
                   label=f"{corner}, settled {settled:.3f} V, highest after TERM {exit_rail:.3f} V")
         make = (marks["t_make_enable"] - marks["t_break_enable"]) / 1e-6
         axes.axvline(make, color="grey", linestyle=":", linewidth=0.8)
+        end = (wave["time"][-1] - marks["t_break_enable"]) / 1e-6
     commit, view = stamp(root, folders)
 
     axes.axvline(0, color="grey", linewidth=0.8)
     axes.axhline(-1.25, color="grey", linestyle="--")
-    axes.set_xlim(-12, None)
-    axes.set_ylim(-1.55, -1.2)
+    axes.set_xlim(-12, end)
+    axes.set_ylim(-1.62, -1.2)
     axes.set_xlabel("time from the break of TERM (us)")
     axes.set_ylabel("VNEG (V)")
     axes.legend(loc="lower left")
@@ -229,8 +231,9 @@ def termination(out):
     axes.axhline(54, color="grey", linestyle="--")
     axes.set_xticks(range(len(CORNERS)))
     axes.set_xticklabels(CORNERS)
+    axes.set_ylim(39, 58)
     axes.set_ylabel("ANT resistance in TERM (ohm)")
-    axes.legend(loc="upper left")
+    axes.legend(loc="lower left")
     axes.set_title(f"trim (make trim), five corners, nominal and 20 mismatch samples each\n"
                    f"{view} TX arm, commit {commit}")
     figure.tight_layout()

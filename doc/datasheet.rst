@@ -1,0 +1,562 @@
+semita-switch datasheet (draft)
+===============================
+
+semita-switch is a single-pole, three-way antenna switch macro for a 2.45 GHz
+radio on SKY130. It connects the antenna pad ANT to the transmit port TX, to
+the receive port RX, or to a trimmed 50 ohm termination while your radio
+sleeps. It makes its own negative rail from your 4 MHz radio clock and draws
+about 2 uA in transmit mode.
+
+Every figure in this draft comes from simulation. The real-number model, the
+decoder's logic bench and its OpenROAD flow are not built yet, so the draft
+has no rows for them.
+
+Description
+-----------
+
+Each switch stack is three nfet_01v8 devices in series, each in its own p-well
+inside a deep n-well. MIM capacitors bootstrap each body to its drain and
+source, so that the bodies follow the RF as the gates do. An on stack has its
+gates at VDD and its bodies at VSS, and an off stack has both at the negative
+rail VNEG, near -1.5 V. A cross-coupled charge pump clocked by CLK makes VNEG.
+A rail regulator (a VBE-based reference, a compensated divider and clocked
+comparators) stops the pump while VNEG is deeper than its target and tells
+the decoder when the rail is ready. Five latch-type level shifters in
+g5v0d10v5 devices drive the gate and body lines, and a small decoder changes
+modes break-before-make.
+
+::
+
+   CLK ──► clkbuf ──┬─────────────────► rail_regulator ──pump_on──► charge_pump ──► VNEG
+   RST_N ───────────┤                        │ RAIL_OK                                 │
+   MODE[1:0] ───────┴─► decoder ◄────────────┘                                         │
+                        │ 5 enables                                                    │
+                        ▼                                                              │
+                   level_shifter x5 ◄──────────────────────────────────────────────────┘
+                        │ gate and body lines
+                        ▼
+      TX ──[tx series]──┬──────────── ANT ────────────┬──[rx series]── RX
+                        │                │            │
+                  [tx shunt]       [term series]   [rx shunt]
+                        │                │            │
+                       VSS      TN ─[trim bank]─ VSS  VSS        TRIM[3:0] ─► trim bank
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Description
+   * - ANT
+     - RF
+     - Antenna pad, DC at 0 V through the arms.
+   * - TX
+     - RF in
+     - From the power amplifier, 50 ohm.
+   * - RX
+     - RF out
+     - To the low-noise amplifier, 50 ohm.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, -20 to 85 C.
+   * - CLK
+     - in
+     - 4 MHz radio clock for the decoder, the pump and the regulator.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. Forces TERM.
+   * - MODE[1:0]
+     - in
+     - Mode select (00 TERM, 01 TX, 10 RX, 11 ISO), asynchronous to CLK. The
+       two bits must change within 400 ns of each other.
+   * - TRIM[3:0]
+     - in
+     - Termination code, static, set by the production trim.
+   * - VNEG
+     - out
+     - Regulated negative rail, about -1.5 V, brought out for test only. The
+       rail figures below include 0.2 uA of added load on it.
+
+Modes
+-----
+
+You select a mode with MODE[1:0]. The table gives the stacks that conduct
+(on) in each mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Mode
+     - TX series
+     - TX shunt
+     - RX series
+     - RX shunt
+     - Term series
+   * - TERM (reset)
+     - off
+     - on
+     - off
+     - on
+     - on
+   * - TX
+     - on
+     - off
+     - off
+     - on
+     - off
+   * - RX
+     - off
+     - on
+     - on
+     - off
+     - off
+   * - ISO
+     - off
+     - on
+     - off
+     - on
+     - off
+
+In TX the RX shunt stack holds the low-noise amplifier's input at ground,
+and in RX the TX shunt stack does the same for the power amplifier's output.
+ISO leaves ANT open and both ports shunted.
+
+Timing
+------
+
+MODE is asynchronous to CLK. The decoder samples it with two flip-flops on
+the rising CLK edge, breaks to ISO on the third rising edge after a MODE
+edge, and makes the new mode only after the synchronised mode has held on
+three edges in a row. No mode other than ISO is made on the way, even when
+the two bits pass through another code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Event after a MODE edge
+     - CLK edge
+     - Time at 4 MHz
+   * - Break to ISO
+     - third
+     - 0.50 to 0.75 us
+   * - Make, both bits caught on the same edge
+     - fifth
+     - 1.00 to 1.25 us
+   * - Make, bits caught on adjacent edges
+     - sixth
+     - 1.25 to 1.50 us
+   * - Make, bits up to 400 ns apart
+     - seventh at the latest
+     - up to 1.75 us
+
+The RF envelope at the new port then reaches 90% of its final value within
+about 120 ns of the make edge. The switching benches measure 1.29 to 1.37 us
+from the MODE edge with both bits caught together and 1.56 to 1.62 us with the
+bits caught apart (see Electrical characteristics). The seventh-edge case is
+not simulated. By the edge count it ends below 1.9 us.
+
+RST_N forces TERM at once. When you release it, the decoder makes the mode
+that MODE asks for on the same edges as above, counted from the rising edge
+of RST_N.
+
+Power-up
+   Keep CLK running from power-up. VNEG starts at 0 V, and the decoder holds
+   TERM, whatever MODE asks, until the regulator reports the rail ready
+   (RAIL_OK, internal, set below about -1.40 V and cleared above about
+   -1.10 V). In the pump bench, with TX asked for from the start and 0.2 uA
+   added on VNEG, TX is made 23.0 us after the first CLK edge at tt, 17.0 us
+   at ff_hot and 36.8 us at ss_cold (the runs behind the start-up curve under
+   Curves). VNEG is then at -1.367 V or deeper at every corner. Allow 40 us
+   from the first CLK edge before you transmit.
+
+Stopped clock
+   CLK must keep running in every mode, TERM included, because the pump
+   holds VNEG and the decoder makes each mode on clock edges. If CLK stops, VNEG decays. When
+   the clock restarts with VNEG above about -1.10 V, the decoder holds TERM
+   until the rail is ready again, as after power-up.
+
+Production trim
+---------------
+
+The termination is a stack in series with a 4-bit binary-weighted
+res_generic_po bank that TRIM[3:0] sets. You trim each part once, in
+production, and hold its code on the TRIM pins.
+
+1. Put the macro in TERM, with the TX and RX ports terminated and nothing on
+   ANT.
+2. Read the ANT voltage, then force 200 uA into ANT and read it again. The
+   difference over the current is the termination resistance.
+3. Read every code at 1.8 V and 27 C, and keep the code that comes nearest to
+   49.5 ohm.
+
+The trim procedure (scripts/trim.py) does this in simulation for each corner
+and mismatch sample, then holds the code and reads the resistance at the nine
+combinations of 1.62, 1.8 and 1.98 V with -20, 27 and 85 C. It also reports
+the resistance at the mid code (8) as the untrimmed value, and the return loss
+at 2.45 GHz with the chosen code. In simulation VNEG is held at -1.35 V by a
+source and CLK is still. On a part, CLK must run so that the pump holds
+VNEG. ``make trim`` runs it at the five corners,
+each nominal and with 20 fixed-seed mismatch samples, and writes
+doc/trim_record.csv with the commit and the transmit arm's view in its
+header. The procedure sets its own supply and temperature, so ss_cold and
+ss_hot give the same record, as do ff_cold and ff_hot. In the record the
+chosen code is 14 at ss, 7 at tt and 1 at ff, in every sample, and one code
+step is at most 1.30 ohm (ff). The three bands of each corner in the
+termination curve are the three temperatures, because the bank's
+res_generic_po rises with temperature and the supply moves it little.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the five corners of the sign-off, and typical is
+tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
+85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with resistors and
+capacitors high at ss and low at ff. Unless a row says otherwise, every figure
+comes from the CI run of ``signoff run signoff/semita_switch.toml`` at commit
+0945b59, from the bench in the last column. "Extracted" means that the
+transmit arm is simulated from its extracted layout (capacitance only) and
+every other block from its schematic. "Schematic" means that the bench holds
+no transmit arm. A limit marked (own) is the project's, and one marked
+(stretch) is reported and gates nothing.
+
+The RF benches hold VNEG at -1.35 V, the least negative rail that the
+negative rail row allows, and keep the bench's 50 ohm ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 8 8 8 6 11 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, view
+   * - TX insertion loss
+     - 2.45 GHz, TX mode
+     - 0.63
+     - 0.83
+     - 1.06
+     - dB
+     - at most 1.5
+     - rf_small, extracted
+   * - TX to RX isolation
+     - 2.45 GHz, TX mode
+     - 37.8
+     - 41.4
+     - 46.8
+     - dB
+     - at least 25
+     - rf_small, extracted
+   * - Transmit arm alone, insertion loss
+     - 2.45 GHz, series on, shunt off
+     - 0.34
+     -
+     - 0.65
+     - dB
+     - at most 1.5
+     - tx_arm_il (signoff/tx_arm.toml), extracted
+   * - Second harmonic at ANT
+     - +10 dBm available at TX
+     - -106.9
+     - -88.9
+     - -76.4
+     - dBc
+     - at most -45
+     - harmonics, extracted
+   * - Third harmonic at ANT
+     - +10 dBm available at TX
+     - -83.2
+     - -79.5
+     - -76.0
+     - dBc
+     - at most -55 (stretch)
+     - harmonics, extracted
+   * - Off-device gate-drain voltage
+     - +10 dBm into 3:1 at ANT, VNEG -1.65 V
+     - 1.906
+     - 1.908
+     - 1.911
+     - V
+     - at most 1.95 (own)
+     - stress, extracted
+   * - Off-device body-drain voltage
+     - the same
+     - 1.908
+     - 1.913
+     - 1.918
+     - V
+     - at most 1.95 (own)
+     - stress, extracted
+   * - Termination after trim
+     - nine supply and temperature points
+     - 46.88
+     - 49.33
+     - 52.88
+     - ohm
+     - 46 to 54
+     - trim, extracted
+   * - Termination after trim, mismatch
+     - tt, 20 samples, nine points each
+     - 46.71
+     -
+     - 52.89
+     - ohm
+     - 46 to 54
+     - trim, extracted
+   * - Termination after trim, mismatch at every corner
+     - 20 samples a corner, nine points each
+     - 46.58
+     -
+     - 53.22
+     - ohm
+     - 46 to 54
+     - trim record of ``make trim``, extracted
+   * - Termination before trim
+     - code 8, 1.8 V, 27 C
+     - 42.03
+     - 48.30
+     - 55.79
+     - ohm
+     - 46 to 54 (stretch, missed)
+     - trim, extracted
+   * - Return loss in TERM after trim
+     - 2.45 GHz, 1.8 V, 27 C
+     - 11.3
+     - 12.3
+     - 13.1
+     - dB
+     - at least 25 (stretch, missed)
+     - trim, extracted
+   * - Switching time into TX
+     - MODE edge to 90% of the envelope at ANT, 0 dBm
+     - 1.309
+     - 1.334
+     - 1.615
+     - us
+     - at most 2
+     - switching, extracted
+   * - Switching time into RX
+     - MODE edge to 90% of the envelope at RX, 0 dBm
+     - 1.288
+     - 1.307
+     - 1.332
+     - us
+     - at most 2 (own)
+     - switching_rx, extracted
+   * - Modes with the right RF paths
+     - TERM, TX, RX, ISO in turn
+     - 4
+     - 4
+     - 4
+     -
+     - at least 4
+     - function, extracted
+   * - Level shifter delay
+     - enable edge to mid-swing
+     - 0.37
+     - 0.49 to 5.51
+     - 7.99
+     - ns
+     - at most 50 (own)
+     - shifter, schematic
+   * - Level shifter outputs reaching both rails
+     - VNEG -1.65 V, corners and 20 samples at ss_cold
+     - 4
+     - 4
+     - 4
+     -
+     - at least 4 (own)
+     - shifter, schematic
+   * - VNEG, settled
+     - TX mode, 0.2 uA added load
+     - -1.515
+     - -1.515
+     - -1.490
+     - V
+     - at most -1.35
+     - pump, extracted
+   * - VNEG start-up
+     - first CLK edge to -1.35 V, 0.2 uA added load
+     - 13.8
+     - 18.9
+     - 30.4
+     - us
+     - at most 100
+     - pump, extracted
+   * - VNEG when TX is made after power-up
+     - the same
+     - -1.403
+     - -1.393
+     - -1.367
+     - V
+     - at most -1.30 (own)
+     - pump, extracted
+   * - Deepest VNEG after power-up
+     - the same
+     - -1.560
+     - -1.553
+     - -1.528
+     - V
+     - at least -1.65 (own)
+     - pump, extracted
+   * - VNEG, settled in TERM
+     - every corner, and ss at 1.98 V and ff at 1.62 V
+     - -1.488
+     - -1.485
+     - -1.475
+     - V
+     - -1.65 to -1.35 (own)
+     - rail, extracted
+   * - Deepest instantaneous VNEG
+     - skip cycles and a TERM to TX step
+     - -1.507
+     - -1.504
+     - -1.493
+     - V
+     - at least -1.65 (own)
+     - rail, extracted
+   * - Deepest instantaneous VNEG, mismatch
+     - ff_cold, 20 samples
+     - -1.534
+     -
+     - -1.466
+     - V
+     - at least -1.65 (own)
+     - rail_step, extracted
+   * - Highest VNEG after leaving TERM
+     - break, make and recovery
+     - -1.371
+     - -1.360
+     - -1.345
+     - V
+     - at most -1.25 (own)
+     - rail, extracted
+   * - Highest VNEG after leaving TERM, mismatch
+     - ff at 1.62 V and 85 C, 20 samples
+     - -1.381
+     -
+     - -1.320
+     - V
+     - at most -1.25 (own)
+     - rail_step, extracted
+   * - Reference start-up
+     - supply ramp from 0 V to within 1% of final
+     - 13.4
+     - 16.1
+     - 16.9
+     - us
+     - at most 50 (own)
+     - regulator, schematic
+   * - Supply current
+     - TX mode, pump and 4 MHz clock running
+     -
+     - 1.92
+     -
+     - uA
+     - at most 10, tt
+     - idd, extracted
+   * - Regulator current
+     - VDD current of the regulator alone
+     -
+     - 0.68
+     -
+     - uA
+     - at most 0.8, tt (own)
+     - regulator, schematic
+
+The transmit arm alone comes from the CI run of ``signoff run
+signoff/tx_arm.toml`` at the same commit. The supply and regulator currents
+are judged at tt only. At 85 C the regulator draws up to 0.99 uA (the
+regulator bench at ff_hot, run with ``signoff sim`` outside CI), over the
+0.8 uA of its typical row. The crossed corners (ss transistors with low
+passives at 1.62 V and 85 C, and ff with high passives at 1.98 V and -20 C)
+are judged in signoff/semita_switch_crossed.toml on the short benches, and
+meet every row there.
+
+Curves
+------
+
+Each plot names its run in its title: the bench, the corners, the view of
+the transmit arm and the commit. ``make plots`` makes the runs into
+build/plots and redraws the plots into doc/plots, in about 20 minutes on two
+cores. It needs matplotlib. The runs come from doc/plots/plots.toml, which
+adds a frequency sweep deck to the sign-off configuration. CI does not run
+it. The termination plot is drawn from the trim record that ``make trim``
+writes.
+
+.. figure:: plots/rf_sweep.png
+
+   Insertion loss and TX to RX isolation from 1 to 4 GHz in TX mode, with
+   VNEG held at -1.35 V (rf_sweep deck, five corners, extracted). The dashed
+   lines are the limits at 2.45 GHz.
+
+.. figure:: plots/harmonics.png
+
+   Second and third harmonic at ANT against the power available at TX, at tt
+   and ss_hot, the worst corner (harmonics bench swept with ``--at
+   pin_dbm``, extracted). The limits apply at +10 dBm (dotted vertical
+   line). The fundamental at ANT shows no compression up to
+   +12 dBm (0.84 dB below the available power at tt, 1.07 dB at ss_hot).
+   Below about +6 dBm the second harmonic stays near -85 dBc (tt) and
+   -80 dBc (ss_hot) whatever the power. One run three times as long (600
+   carrier periods, 0 dBm, outside ``make plots``) gave the same values, so
+   this is not the bias networks settling. It is most likely the numerical
+   floor of the transient.
+
+.. figure:: plots/switching.png
+
+   The 2.45 GHz envelope after a MODE edge at tt and ss_hot, for RX to TX
+   (bits caught apart, made on the sixth edge) and TX to RX (bits together,
+   made on the fifth), from the switching and switching_rx benches
+   (extracted). The benches apply the carrier from 100 ns before the make
+   edge, so the curve starts there. The dashed lines are the make edges and
+   the dots the 90% points. Before the make edge the envelope is 2 to 6% of
+   its final value. It then rises in two steps, within 20 ns to a plateau
+   (about 25% at ANT and 14% at RX), and to 90% 60 to 120 ns after the
+   make edge. The 2% blip 250 ns after the make edge
+   at tt falls on the next clock edge.
+
+.. figure:: plots/vneg_startup.png
+
+   VNEG after power-up with TX asked for from the start, at tt and the two
+   corners that bound the start-up, ss_cold and ff_hot (pump bench,
+   extracted). The dots mark the rail at the edge that makes TX. The step
+   0.5 us before each dot is the break of TERM, and the make adds about
+   25 mV more, so that the rail just after the make is -1.353 V at ss_cold.
+   At ff_hot each pump burst starts with a step of about 50 mV towards 0 V,
+   and the settled rail swings from -1.53 to -1.42 V there, against -1.53 to
+   -1.49 V at tt.
+
+.. figure:: plots/rail_step.png
+
+   VNEG through a step from TERM to TX after the rail has settled in TERM, at
+   tt and the corners of the least and most negative rail after the step,
+   ss_hot and ff_cold (rail bench, extracted). The step breaks TERM at 0 and
+   makes TX three clocks later (dotted line). The dashed line is the -1.25 V
+   limit.
+
+.. figure:: plots/termination.png
+
+   Termination before and after trim at each corner, nominal and 20 mismatch
+   samples, nine supply and temperature points each (trim record made by
+   ``make trim``, extracted). The dashed lines are the 46 and 54 ohm limits.
+   The record was made at commit 4a26b80 with an uncommitted change to the
+   plot drawing script alone, which the trim does not read, so its commit
+   reads dirty.
+
+Layout
+------
+
+.. figure:: tx_arm_layout.png
+
+   The transmit arm as drawn in Magic, 119.5 by 140.9 um, with both stacks,
+   their resistors, MIM capacitors and deep n-wells.

@@ -75,9 +75,11 @@ its typical row sets. The insertion loss at ss_hot (1.06 dB) is over the 1.0 dB 
 inside the specification's 1.5 dB. The TERM to TX droop (125 to 135 mV from the settled rail in the rail bench) is over
 the plan's 0.1 V budget, inside the rail_after_term row.
 
-The real-number model, the decoder's logic bench, reset test and flow, two of the four planted
-faults and the datasheet are not built yet. Every row that is missed or not yet measured is listed
-with its reason in `signoff/pending`.
+The datasheet (doc/datasheet.rst) gives these figures with minimum, typical and maximum over the
+corners, and the curves of `make plots`. The real-number model, the decoder's logic bench, reset
+test and flow and two of the four planted faults are not built yet, so the datasheet is a first
+draft without their rows. Every row that is missed or not yet measured is listed with its reason in
+`signoff/pending`.
 
 ## Commands
 
@@ -86,17 +88,20 @@ make          # netlist the leaves, build the decoder, draw and extract the tran
 make check    # run the tests, then signoff run on each configuration in signoff/
 make layout   # draw the transmit arm into build/layout
 make trim     # the production trim over the five corners and 20 mismatch samples, into doc/trim_record.csv
+make plots    # the datasheet's runs into build/plots and its plots into doc/plots (needs matplotlib)
 ```
 
-`make test` runs the tests of the trim reading, of the benches' measurement code and of the finger
-merge on their own. `make layout-png` redraws doc/tx_arm_layout.png with KLayout.
+`make test` runs the tests of the trim reading, of the benches' measurement code, of the finger
+merge and of the plot data on their own. `make layout-png` redraws doc/tx_arm_layout.png with
+KLayout. `make plots` takes about 20 minutes on two cores, and CI does not run it.
 
 ## Tools
 
 The build needs ngspice 45, xschem, Magic, Netgen, Yosys with read_slang, OpenROAD, Icarus Verilog,
 Python 3 with NumPy, KLayout for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the
-sign-off tool `signoff`. Continuous integration runs `.ci/run`, which installs its Debian packages,
-calls `make check` and prints `signoff/pending`. The last line of `signoff run` is its verdict, and
+sign-off tool `signoff`. `make plots` also needs matplotlib, which is installed here with pip.
+Continuous integration runs `.ci/run`, which installs its Debian packages, calls `make check` and
+prints `signoff/pending`. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
@@ -201,7 +206,7 @@ signoff/tx_arm.toml checks it (DRC, LVS, a capacitance-only extraction and the a
 | `rtl/` | decoder |
 | `layout/` | Magic script of the transmit arm |
 | `benches/` | testbenches and their shared measurement code |
-| `scripts/` | decoder build, trim procedure and sweep, finger merge, layout picture |
+| `scripts/` | decoder build, trim procedure and sweep, finger merge, layout picture, datasheet plots |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, crossed corners, trim record, layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, crossed corners, trim record, layout picture |
