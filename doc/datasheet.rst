@@ -177,9 +177,9 @@ Power-up
 
 Stopped clock
    CLK must keep running in every mode, TERM included, because the pump
-   holds VNEG and the decoder makes each mode on clock edges. If CLK stops, VNEG decays. When
-   the clock restarts with VNEG above about -1.10 V, the decoder holds TERM
-   until the rail is ready again, as after power-up.
+   holds VNEG and the decoder makes each mode on clock edges. If CLK stops,
+   VNEG decays. When the clock restarts with VNEG above about -1.10 V, the
+   decoder holds TERM until the rail is ready again, as after power-up.
 
 Production trim
 ---------------
@@ -200,16 +200,15 @@ and mismatch sample, then holds the code and reads the resistance at the nine
 combinations of 1.62, 1.8 and 1.98 V with -20, 27 and 85 C. It also reports
 the resistance at the mid code (8) as the untrimmed value, and the return loss
 at 2.45 GHz with the chosen code. In simulation VNEG is held at -1.35 V by a
-source and CLK is still. On a part, CLK must run so that the pump holds
-VNEG. ``make trim`` runs it at the five corners,
-each nominal and with 20 fixed-seed mismatch samples, and writes
-doc/trim_record.csv with the commit and the transmit arm's view in its
-header. The procedure sets its own supply and temperature, so ss_cold and
-ss_hot give the same record, as do ff_cold and ff_hot. In the record the
-chosen code is 14 at ss, 7 at tt and 1 at ff, in every sample, and one code
-step is at most 1.30 ohm (ff). The three bands of each corner in the
-termination curve are the three temperatures, because the bank's
-res_generic_po rises with temperature and the supply moves it little.
+source and CLK is still. On a part, CLK must run so that the pump holds VNEG.
+``make trim`` runs the procedure at the five corners, each nominal and with 20
+fixed-seed mismatch samples, and writes doc/trim_record.csv with the commit
+and the transmit arm's view in its header. The procedure sets its own supply
+and temperature, so ss_cold and ss_hot give the same record, as do ff_cold and
+ff_hot. In the record the chosen code is 14 at ss, 7 at tt and 1 at ff, in
+every sample, and one code step is at most 1.30 ohm (ff). The three bands of
+each corner in the termination curve are the three temperatures, because the
+bank's res_generic_po rises with temperature and the supply moves it little.
 
 Electrical characteristics
 --------------------------
@@ -226,7 +225,7 @@ no transmit arm. A limit marked (own) is the project's, and one marked
 (stretch) is reported and gates nothing.
 
 The RF benches hold VNEG at -1.35 V, the least negative rail that the
-negative rail row allows, and keep the bench's 50 ohm ports.
+negative rail row allows, and drive and load every port with 50 ohm.
 
 .. list-table::
    :header-rows: 1
