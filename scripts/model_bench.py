@@ -466,19 +466,29 @@ def main():
             print("%s = %.5g" % (figure, model_time * 1e6))
             if name == "switch_tx":
                 model_switch = model_time
+        # wake-up from 0 V with TX asked for
+        # An event that never comes in the run prints the run's length as its time, which the
+        # start-up row then fails, and the figures after the make are left out.
         wake = model_fit.read_table(outputs["wakeup"], ["time", "vneg", "ok", "tx", "term"])
-        wake_ok = model_fit.crossing(wake["time"], wake["ok"], 0.5, 0.0, True)
-        wake_rail = model_fit.crossing(wake["time"], wake["vneg"], -1.35, 0.0, False)
-        wake_make = model_fit.crossing(wake["time"], wake["tx"], 0.5, 0.0, True)
-        wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
-        droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
-        settled = wake["time"] > wake["time"][-1] - 20e-6
-        print("wakeup_model_us = %.5g" % (wake_ok * 1e6))
-        print("startup_model_us = %.5g" % (wake_rail * 1e6))
-        print("make_model_us = %.5g" % (wake_make * 1e6))
-        print("droop_model_mv = %.5g" % (droop * 1e3))
-        print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
-        print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
+        events = {}
+        for figure, name, level, rising, text in (
+                ("startup_model_us", "vneg", -1.35, False, "the rail stays above -1.35 V"),
+                ("wakeup_model_us", "ok", 0.5, True, "RAIL_OK stays low"),
+                ("make_model_us", "tx", 0.5, True, "TX is not made")):
+            try:
+                events[figure] = model_fit.crossing(wake["time"], wake[name], level, 0.0, rising)
+            except FitError:
+                events[figure] = None
+                print("model: %s for the whole %.0f us run" % (text, wake["time"][-1] * 1e6))
+            at = wake["time"][-1] if events[figure] is None else events[figure]
+            print("%s = %.5g" % (figure, at * 1e6))
+        if events["make_model_us"] is not None:
+            wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
+            droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
+            settled = wake["time"] > wake["time"][-1] - 20e-6
+            print("droop_model_mv = %.5g" % (droop * 1e3))
+            print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
+            print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
 
         # the same transition on the transistors
         text = run_ngspice(workdir, "transition", transition_deck(header, netlist))

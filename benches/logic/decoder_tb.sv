@@ -130,6 +130,7 @@ module decoder_tb;
   bit         slot_made = 1'b0;
 
   int failures = 0;
+  int unchecked;
   int checks_series = 0, checks_pattern = 0, checks_make = 0, checks_hold = 0;
   int checks_break = 0, checks_reset = 0, checks_path = 0, checks_clash = 0;
   int superseded = 0, makes_expected = 0, makes_confirmed = 0, missing = 0;
@@ -552,11 +553,17 @@ module decoder_tb;
              checks_path, checks_clash);
     $display("logic: %0d of %0d expected makes checked, VNEG %0.3f V at the end", makes_confirmed,
              makes_expected, vneg);
-    if (missing != 0 || makes_confirmed != makes_expected || directed_steps != DIRECTED_STEPS
-        || random_done != RANDOM_REQUESTS || checks_break == 0 || checks_reset != resets
-        || checks_path == 0 || checks_hold == 0)
+    // count every expected check that did not run as a failure
+    // A faulty decoder can skip a make, and the missing checks then add to the count. A bench that
+    // ran short with nothing else failing stops without a figure, so it can never read 0.
+    unchecked = missing + (makes_expected - makes_confirmed) + (DIRECTED_STEPS - directed_steps)
+                + (RANDOM_REQUESTS - random_done) + (checks_reset != resets);
+    if (unchecked != 0) $display("logic: %0d expected checks did not run, counted as failures", unchecked);
+    if (failures + unchecked == 0 && (checks_break == 0 || checks_path == 0 || checks_hold == 0))
       $fatal(1, "logic: bench incomplete, fewer checks ran than expected");
-    $display("failures = %0d", failures);
+    if (failures == 0 && unchecked != 0)
+      $fatal(1, "logic: bench incomplete, fewer checks ran than expected");
+    $display("failures = %0d", failures + unchecked);
     $finish;
   end
 
