@@ -123,7 +123,7 @@ def lines_deck(header, netlist):
               "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core",
               "", inline(os.path.join(ROOT, "benches/core_start.sp")), "",
               ".option klu method=gear", "", ".control", "set num_threads=1",
-              "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
+              "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.pump_on) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
               + " ".join("v(%s)" % node for node in GATE_NODES.values()),
               "* a failed operating point falls back to a 500 us transient one, in which the divider settles",
               "optran 1 1 1 1u 500u 0",
@@ -141,7 +141,9 @@ def lines_deck(header, netlist):
               "meas tran tap_set find v(xcore.xreg.ts) at=150n",
               "meas tran tap_clear find v(xcore.xreg.tc) at=150n",
               "meas tran i_rail avg i(vneg) from=100n to=190n",
+              "meas tran pump_drive find v(xcore.pump_on) at=150n",
               "echo \"divider $&vref $&tap_target $&tap_set $&tap_clear $&i_rail\"",
+              "echo \"pump_drive $&pump_drive\"",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -175,7 +177,13 @@ def ac_deck(header, netlist):
     lines += ["", "* reservoir of a pump held off, read with an AC current",
               "xcap CLK 0 neg_cap VDD 0 charge_pump",
               "vbias bias 0 %g" % VNEG_LINES, "rbias bias neg_cap 1g", "icap 0 neg_cap dc 0 ac 1", "",
-              ".control", "set num_threads=1", "ac lin 1 %g %g" % (CARRIER, CARRIER)]
+              "* static rail current of a stopped pump, with its drive off and on",
+              "xleak_off CLK 0 neg_off VDD 0 charge_pump", "vleak_off neg_off 0 %g" % VNEG_LINES,
+              "xleak_on CLK VDD neg_on VDD 0 charge_pump", "vleak_on neg_on 0 %g" % VNEG_LINES, "",
+              ".control", "set num_threads=1", "op",
+              "let leak_off = i(vleak_off)", "let leak_on = i(vleak_on)",
+              "echo \"pump_static $&leak_off $&leak_on\"",
+              "ac lin 1 %g %g" % (CARRIER, CARRIER)]
     for mode in modes:
         for node in ("ANT_%s" % mode, "TX_%s" % mode, "RX_%s" % mode, "x%s.xterm.tn" % mode):
             name = node.replace(".", "_").lower()
@@ -331,7 +339,7 @@ def fit_thresholds(text):
         thresholds[name] = model_fit.tap_threshold(vref, tap, VNEG_LINES)
     if not thresholds["ready_clear_v"] > thresholds["ready_set_v"] > thresholds["target_v"]:
         raise FitError("thresholds out of order: %s" % thresholds)
-    thresholds["i_load_ua"] = 0.2 + rail * 1e6
+    thresholds["rail_static"] = rail
     return thresholds
 
 
@@ -375,6 +383,20 @@ def fit_ac(text, lines_fit):
     return result
 
 
+def fit_load(lines_text, ac_text, rail_static, vdd):
+    """Rail load of the core less its stopped pump, whose losses the pump fit already holds."""
+    drive = re.findall(r"^pump_drive (\S+)\s*$", lines_text, re.MULTILINE)
+    static = re.findall(r"^pump_static (\S+) (\S+)\s*$", ac_text, re.MULTILINE)
+    if len(drive) != 1 or len(static) != 1:
+        raise FitError("no pump drive in the line run or no stopped-pump current in the AC run")
+    try:
+        level = float(drive[0])
+        pump = float(static[0][1] if level > vdd / 2 else static[0][0])
+    except ValueError:
+        raise FitError("unreadable pump drive or stopped-pump current")
+    return {"i_load_ua": 0.2 + (rail_static - pump) * 1e6}
+
+
 def fit_pump_run(table, c_res_pf):
     time = table["time"]
     half = float(numpy.max(table["clk"])) / 2
@@ -393,8 +415,8 @@ def fit_pump_run(table, c_res_pf):
     return {"pump_vinf": vinf, "pump_tau_us": tau * 1e6}
 
 
-def run_model(workdir, parameters):
-    """Compile the model with its run tops and run the RX to TX transition and the wake-up."""
+def run_model(workdir, parameters, names):
+    """Compile the model with its run tops and run the named runs: switch_tx, switch_rx, wakeup."""
     params = os.path.join(workdir, "model_params.txt")
     with open(params, "w") as handle:
         for name in sorted(parameters):
@@ -405,7 +427,7 @@ def run_model(workdir, parameters):
             ("switch_rx", "switch_run", [mode, "+into=rx", "+vneg_start=-1.50"]),
             ("wakeup", "wakeup_run", []))
     outputs = {}
-    for name, top, extra in runs:
+    for name, top, extra in (run for run in runs if run[0] in names):
         print("model: running %s in Icarus" % name, flush=True)
         binary = os.path.join(workdir, top + ".vvp")
         if not os.path.exists(binary):
@@ -426,11 +448,41 @@ def run_model(workdir, parameters):
     return outputs
 
 
+def print_wakeup(path):
+    """Wake-up figures of the model from 0 V with TX asked for."""
+    # An event that never comes in the run prints the run's length as its time, which the
+    # start-up row then fails, and the figures after the make are left out.
+    wake = model_fit.read_table(path, ["time", "vneg", "ok", "tx", "term"])
+    events = {}
+    for figure, name, level, rising, text in (
+            ("startup_model_us", "vneg", -1.35, False, "the rail stays above -1.35 V"),
+            ("wakeup_model_us", "ok", 0.5, True, "RAIL_OK stays low"),
+            ("make_model_us", "tx", 0.5, True, "TX is not made")):
+        try:
+            events[figure] = model_fit.crossing(wake["time"], wake[name], level, 0.0, rising)
+        except FitError:
+            events[figure] = None
+            print("model: %s for the whole %.0f us run" % (text, wake["time"][-1] * 1e6))
+        at = wake["time"][-1] if events[figure] is None else events[figure]
+        print("%s = %.5g" % (figure, at * 1e6))
+    if events["make_model_us"] is not None:
+        wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
+        droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
+        settled = wake["time"] > wake["time"][-1] - 20e-6
+        print("droop_model_mv = %.5g" % (droop * 1e3))
+        print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
+        print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     workdir = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
+    part = sys.argv[1] if len(sys.argv) == 2 else ""
+    if part not in ("switch", "rail"):
+        print("usage: model_bench.py switch|rail", file=sys.stderr)
+        return 2
     if not (header and netlist and workdir and vdd):
         print("model: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
@@ -448,14 +500,20 @@ def main():
         parameters.update(fit_thresholds(lines_text))
         ac_text = run_ngspice(workdir, "ac", ac_deck(header, netlist))
         parameters.update(fit_ac(ac_text, parameters))
+        parameters.update(fit_load(lines_text, ac_text, parameters.pop("rail_static"), vdd))
         run_ngspice(workdir, "pump", pump_deck(header, netlist))
         pump_table = model_fit.read_table(os.path.join(workdir, "pump.txt"), ["time", "vneg", "clk"])
         parameters.update(fit_pump_run(pump_table, parameters["c_res_pf"]))
         for name in sorted(parameters):
             print("model: %s %.5g" % (name, parameters[name]))
 
+        if part == "rail":
+            outputs = run_model(workdir, parameters, ["wakeup"])
+            print_wakeup(outputs["wakeup"])
+            return 0
+
         # model runs
-        outputs = run_model(workdir, parameters)
+        outputs = run_model(workdir, parameters, ["switch_tx", "switch_rx"])
         mode_time = edge_time(MODE_EDGE) + 5e-9
         for name, figure in (("switch_tx", "t_switch_model_us"), ("switch_rx", "t_switch_rx_model_us")):
             switch = model_fit.read_table(outputs[name], ["time", "gain", "make"])
@@ -466,30 +524,6 @@ def main():
             print("%s = %.5g" % (figure, model_time * 1e6))
             if name == "switch_tx":
                 model_switch = model_time
-        # wake-up from 0 V with TX asked for
-        # An event that never comes in the run prints the run's length as its time, which the
-        # start-up row then fails, and the figures after the make are left out.
-        wake = model_fit.read_table(outputs["wakeup"], ["time", "vneg", "ok", "tx", "term"])
-        events = {}
-        for figure, name, level, rising, text in (
-                ("startup_model_us", "vneg", -1.35, False, "the rail stays above -1.35 V"),
-                ("wakeup_model_us", "ok", 0.5, True, "RAIL_OK stays low"),
-                ("make_model_us", "tx", 0.5, True, "TX is not made")):
-            try:
-                events[figure] = model_fit.crossing(wake["time"], wake[name], level, 0.0, rising)
-            except FitError:
-                events[figure] = None
-                print("model: %s for the whole %.0f us run" % (text, wake["time"][-1] * 1e6))
-            at = wake["time"][-1] if events[figure] is None else events[figure]
-            print("%s = %.5g" % (figure, at * 1e6))
-        if events["make_model_us"] is not None:
-            wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
-            droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
-            settled = wake["time"] > wake["time"][-1] - 20e-6
-            print("droop_model_mv = %.5g" % (droop * 1e3))
-            print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
-            print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
-
         # the same transition on the transistors
         text = run_ngspice(workdir, "transition", transition_deck(header, netlist))
         found = re.findall(r"^t_switch_us = (\S+)", text, re.MULTILINE)

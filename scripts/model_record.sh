@@ -15,7 +15,7 @@ mkdir -p "$OUT"
 echo "model record: fitting the model at $CORNERS, $JOBS at a time"
 status=0
 printf '%s\n' $CORNERS | xargs -P "$JOBS" -I{} sh -c \
-  'signoff sim "$1" model --corner {} --samples 0 --out "$2/{}" > "$2/{}.log" 2>&1 || echo "model record: signoff sim failed at {}, see $2/{}.log"' \
+  'signoff sim "$1" model model_rail --corner {} --samples 0 --out "$2/{}" > "$2/{}.log" 2>&1 || echo "model record: signoff sim failed at {}, see $2/{}.log"' \
   _ "$CONFIG" "$OUT"
 
 # run the logic bench's mode sequences on each corner's fitted model
@@ -41,16 +41,17 @@ figure = re.compile(r"^(\w+) = (\S+)\s*$")
 rows = []
 failures = 0
 for corner in corners:
-    log = os.path.join(out, corner, "spec", "model", corner, "command.log")
-    found = []
-    if os.path.exists(log):
-        with open(log) as handle:
-            found = [figure.match(line).groups() for line in handle if figure.match(line)]
-    if not found:
-        rows.append((corner, "model", "", "", "failed: no figures, see %s" % log))
-        failures += 1
-    for name, value in found:
-        rows.append((corner, "model", name, value, "ok"))
+    for bench in ("model", "model_rail"):
+        log = os.path.join(out, corner, "spec", bench, corner, "command.log")
+        found = []
+        if os.path.exists(log):
+            with open(log) as handle:
+                found = [figure.match(line).groups() for line in handle if figure.match(line)]
+        if not found:
+            rows.append((corner, bench, "", "", "failed: no figures, see %s" % log))
+            failures += 1
+        for name, value in found:
+            rows.append((corner, bench, name, value, "ok"))
     log = os.path.join(out, "logic_%s.log" % corner)
     found = []
     reason = "no log"
