@@ -359,3 +359,22 @@ Idd bench stuck in ISO with the flow's netlist
    the switching benches do: TX is made and the supply reads 1.80 uA at tt
    (1.92 uA with the synthesised netlist and the trapezoidal rule), in
    165 s.
+
+Rail load read with the pump stopped
+   The model's rail load first came from the VNEG current of the whole core
+   with the clock stopped: 0.89 uA at tt and 5.5 uA at ff_hot. Most of it
+   was the stopped pump itself (0.45 uA at tt, 5.0 uA at ff_hot), whose
+   losses in operation the pump fit already holds. The model then started
+   up at ff_hot in 24.4 us against 13.8 us on the transistors, and the
+   logic bench's fast random requests on the ff_hot fit drew VNEG up until
+   RAIL_OK cleared. The model bench now reads the current of a stopped pump
+   on its own and takes it out of the load (0.44 uA at tt and ff_hot), and
+   the model's start-up at ff_hot reads 13.2 us.
+
+Function bench slowed by the flow's netlist, again
+   With the flow's netlist and ``trtol=1`` the function bench took up to
+   324 s a run in a whole CI run, the longest run of the configuration. Gear
+   integration at the default trtol decoded every mode at tt, ss_cold,
+   ss_hot and ff_hot in about 118 s a run, but at ff_cold RX was not made by
+   its probe window (RX gain -38.7 dB), so the bench keeps the trapezoidal
+   rule with ``trtol=1``.
