@@ -1,5 +1,5 @@
-semita-switch datasheet (draft)
-===============================
+semita-switch datasheet
+=======================
 
 semita-switch is a single-pole, three-way antenna switch macro for a 2.45 GHz
 radio on SKY130. It connects the antenna pad ANT to the transmit port TX, to
@@ -7,9 +7,9 @@ the receive port RX, or to a trimmed 50 ohm termination while your radio
 sleeps. It makes its own negative rail from your 4 MHz radio clock and draws
 about 2 uA in transmit mode.
 
-Every figure in this draft comes from simulation. The real-number model, the
-decoder's logic bench and its OpenROAD flow are not built yet, so the draft
-has no rows for them.
+Every figure here comes from simulation. Each one names the run that made
+it and whether it comes from the schematic, the extracted layout of the
+transmit arm or the real-number model.
 
 Description
 -----------
@@ -159,7 +159,9 @@ The RF envelope at the new port then reaches 90% of its final value within
 about 120 ns of the make edge. The switching benches measure 1.29 to 1.37 us
 from the MODE edge with both bits caught together and 1.56 to 1.62 us with the
 bits caught apart (see Electrical characteristics). The seventh-edge case is
-not simulated. By the edge count it ends below 1.9 us.
+not simulated on the transistors. The logic bench checks every make on its
+exact edge, the seventh included, and by the edge count that case ends below
+1.9 us.
 
 RST_N forces TERM at once. When you release it, the decoder makes the mode
 that MODE asks for on the same edges as above, counted from the rising edge
@@ -178,8 +180,12 @@ Power-up
 Stopped clock
    CLK must keep running in every mode, TERM included, because the pump
    holds VNEG and the decoder makes each mode on clock edges. If CLK stops,
-   VNEG decays. When the clock restarts with VNEG above about -1.10 V, the
-   decoder holds TERM until the rail is ready again, as after power-up.
+   VNEG decays. A stopped pump alone draws 0.45 uA from VNEG at tt and
+   5.0 uA at ff_hot (the model bench's stopped-pump run, schematic), so at
+   85 C the rail can pass -1.10 V within about 10 us. The decoder changes
+   nothing while the clock is stopped. When the clock restarts with VNEG above about
+   -1.10 V, the decoder holds TERM until the rail is ready again, as after
+   power-up.
 
 Production trim
 ---------------
@@ -218,7 +224,7 @@ tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with resistors and
 capacitors high at ss and low at ff. Unless a row says otherwise, every figure
 comes from the CI run of ``signoff run signoff/semita_switch.toml`` at commit
-0945b59, from the bench in the last column. "Extracted" means that the
+f641b8f, from the bench in the last column. "Extracted" means that the
 transmit arm is simulated from its extracted layout (capacitance only) and
 every other block from its schematic. "Schematic" means that the bench holds
 no transmit arm. A limit marked (own) is the project's, and one marked
@@ -458,7 +464,7 @@ negative rail row allows, and drive and load every port with 50 ohm.
    * - Supply current
      - TX mode, pump and 4 MHz clock running
      -
-     - 1.92
+     - 1.80
      -
      - uA
      - at most 10, tt
@@ -480,6 +486,236 @@ regulator bench at ff_hot, run with ``signoff sim`` outside CI), over the
 passives at 1.62 V and 85 C, and ff with high passives at 1.98 V and -20 C)
 are judged in signoff/semita_switch_crossed.toml on the short benches, and
 meet every row there.
+
+Real-number model
+-----------------
+
+model/semita_model.sv models the analog part of the macro in SystemVerilog
+real numbers, and ``semita_switch_model`` joins it to the decoder RTL. It runs
+in Icarus and Verilator with a 1 ns step. Each of the five gate lines starts
+towards VDD or VNEG one shifter delay after its enable edge and follows a
+first-order step. A stack conducts above its threshold with a conductance
+that rises linearly to its on resistance at VDD, and has its off capacitance
+otherwise. The gains between the 50 ohm ports at 2.45 GHz come from these
+admittances. The reservoir is pumped towards the pump's open-circuit rail
+with the pump's time constant while the regulator's comparator, read on each
+clock edge, finds VNEG above its threshold. A steady load discharges it, and
+each gate line that moves takes its charge from it. RAIL_OK is set below the
+set threshold and cleared above the clear threshold on each clock edge.
+
+The model bench (``model``, scripts/model_bench.py) fits the 54 parameters at
+each corner from short runs of the blocks through the netlist that sign-off
+hands it, and then runs the model's two mode changes and one transition on
+the transistors. Its short companion, ``model_rail``, makes the same fit and
+runs the model's wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameters
+     - Block run
+     - Fit
+   * - delay and time constant of each gate line, both directions
+     - semita_core with VNEG held at -1.52 V, one stack moving at each of 11
+       enable edges, 800 ns apart
+     - crossings at 50% and 90% of the swing for a line turning on, 10% and
+       50% for one turning off
+   * - threshold and on resistance of each stack
+     - the same run, with a 10 mV DC probe through 50 ohm on the port that
+       the moving stack reaches
+     - probe conductance against the stack's middle gate, between 20% and
+       80% of its final conductance
+   * - charge drawn from VNEG by each line
+     - the same run
+     - the VNEG source's current over each edge, less its static current
+   * - pumping, set and clear thresholds, rail load
+     - the same run, before the first edge
+     - the rail at which each divider tap reaches 0 V, from VREF and the tap
+       voltages; the static VNEG current plus the added 0.2 uA
+   * - off capacitances
+     - three cores held in ISO, TX and RX, AC at 2.45 GHz
+     - from the port and node voltages, with the port node's own load
+   * - reservoir
+     - the pump held off, a 1 MHz AC current into VNEG
+     - from the impedance
+   * - pump open-circuit rail and time constant
+     - charge_pump alone from 0 V for 20 us, 0.2 uA load
+     - straight line through the rail's step per clock against the rail
+
+The transistor run is semita_switch with the decoder RTL through d_cosim,
+RX to TX with both MODE bits 5 ns after a clock edge, the reservoir started at
+-1.50 V and the carrier applied from 100 ns before the make edge, as in the
+switching bench. switch_error_pct is the model's switching time less the
+transistors', over the transistors'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - RX to TX, transistors (extracted)
+     - 1.333
+     - 1.357
+     - 1.365
+     - 1.309
+     - 1.318
+     - us
+   * - RX to TX, model
+     - 1.336
+     - 1.358
+     - 1.367
+     - 1.311
+     - 1.323
+     - us
+   * - switch_error_pct (at most 25)
+     - 0.20
+     - 0.10
+     - 0.12
+     - 0.13
+     - 0.36
+     - %
+   * - TX to RX, model
+     - 1.307
+     - 1.321
+     - 1.329
+     - 1.288
+     - 1.299
+     - us
+   * - first CLK edge to VNEG at -1.35 V, model
+     - 17.9
+     - 26.6
+     - 21.7
+     - 14.8
+     - 13.2
+     - us
+   * - the same, transistors (pump bench, extracted)
+     - 18.9
+     - 30.4
+     - 24.6
+     - 15.3
+     - 13.8
+     - us
+   * - first CLK edge to TX made, model
+     - 20.3
+     - 29.3
+     - 24.3
+     - 17.0
+     - 15.5
+     - us
+   * - the same, transistors (pump bench, extracted)
+     - 23.0
+     - 36.8
+     - 30.3
+     - 18.5
+     - 17.0
+     - us
+   * - rise of VNEG on leaving TERM for TX, model
+     - 123
+     - 106
+     - 108
+     - 140
+     - 147
+     - mV
+   * - settled VNEG in TX, model
+     - -1.484
+     - -1.484
+     - -1.483
+     - -1.479
+     - -1.479
+     - V
+   * - the same, transistors (pump bench, extracted)
+     - -1.515
+     - -1.514
+     - -1.508
+     - -1.490
+     - -1.498
+     - V
+
+The figures come from the CI run of ``signoff run signoff/semita_switch.toml``
+at commit f641b8f (the model and model_rail benches, and the pump bench for
+the transistor rows). The transistor run and the block runs hold the
+extracted transmit arm and every other block's schematic.
+
+The model's switching time is the part of a mode change that the gate lines
+set, on top of the decoder's clocks, so it follows the transistors closely.
+Its other figures are estimates. The pump's fitted open-circuit rail (-2.3 to
+-13.6 V) and time constant are a straight line through the start-up from 0 V
+to the regulated rail, and hold only over that range. The model starts up
+within 13% of the pump bench (ss_cold is the widest gap), and its rise on
+leaving TERM (106 to 147 mV) compares with 125 to 135 mV from the settled
+rail in the rail bench. The model keeps only the imaginary part of each off
+admittance, so its TX insertion loss (0.74 dB at tt) is below rf_small's
+(0.83 dB). Its thresholds leave out the comparators' offsets. The model record
+(``make model-record``, doc/model_record.csv) holds the fit at each corner and
+the logic bench run on each fitted model.
+
+Mode changes in quick succession
+   Each gate line that turns off draws its charge from the reservoir, 12 to
+   16 pC for a change between TX and RX and 22 pC for leaving TERM at tt. The model
+   record ran the logic bench's sequence, with random requests 2 to 4 us
+   apart, on the model fitted at each corner. Every make came on its edge,
+   and VNEG ended between -1.420 V (tt) and -1.467 V (ss_cold), with RAIL_OK
+   set throughout. An earlier fit, which counted the stopped pump's own
+   current as rail load (5.5 uA at ff_hot), drew VNEG up to -1.07 V in the
+   same sequence at ff_hot. The pump bench on the transistors starts up
+   faster at ff_hot than at tt, which a 5 uA load would not allow, so the
+   stopped pump's current is not a load in operation.
+
+Decoder
+-------
+
+The decoder is rtl/decoder.sv. ``scripts/flow_decoder.sh`` runs it through
+the stock OpenROAD flow on sky130hd, with slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C) corners, a 5% derate and a 0.1 ns hold margin. It gives
+63 cells: 15 registers, 37 gates, 10 buffers and one clock buffer that drives
+every register. The routed netlist, written as SPICE with the kit's CDL as
+masters, is what the function and idd benches simulate. The switching, pump
+and model benches run the RTL through d_cosim, with kit inverters between
+the bridges and the level shifters. The figures below come from the flow and
+logic benches in the CI run at commit f641b8f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - routing and antenna violations, unrouted nets
+     - 0
+     - 0
+     - flow bench
+   * - worst setup or hold slack, slow corner
+     - 0.699 ns
+     - at least 0
+     - flow bench
+   * - worst setup or hold slack, fast corner
+     - 0.183 ns
+     - at least 0
+     - flow bench
+   * - failed checks of the logic bench, Icarus and Verilator
+     - 0, 0
+     - 0
+     - logic bench
+   * - decoder outputs unknown after reset, Icarus
+     - 0
+     - 0
+     - logic bench
+
+Both slacks are hold on the synchroniser. The logic bench runs 3528 checks in
+each simulator over 785 clock edges: no two series enables at once, no
+pattern but the requested mode, ISO or TERM, each make on its exact edge, and
+the model's ANT path once the lines settle. Its cases are listed in the
+design review (R4, R8 and R15). The planted two-sample decoder
+(tests/faults/decoder_two_samples.patch) gives 90 failures in each simulator.
 
 Curves
 ------

@@ -32,8 +32,10 @@ repeats them.
      - The switching bench runs the decoder RTL through d_cosim and gates its
        carrier around each make edge. The function bench checks paths with
        245 MHz probes. Both use KLU.
-     - CPU table in the README, measured at tt. The spec check of the whole
-       signoff run took 13 minutes in CI on eight cores. Closed.
+     - CPU table in the README, from a whole CI run. The model bench runs
+       the decoder RTL through d_cosim with one carrier burst (149 s a run on
+       average). The spec check of the whole signoff run took 20 minutes in
+       CI on eight cores, and the whole .ci/run 28 minutes. Closed.
    * - R2
      - The first 4-bit bank stepped by up to 1.75 ohm at the res-low corner,
        and ss_hot reached 54.2 ohm after trim.
@@ -154,10 +156,11 @@ repeats them.
        decoder RTL; rail mismatch on a short step bench (rail_step); supply
        current from one burst and its skip (benches/supply.ctl).
      - README, CPU tables, measured in a whole .ci/run in a fresh clone of
-       commit 48e039b: 12 min 26 s on eight cores here, the longest run 119 s (pump), so
-       about 23 minutes and under 4 minutes a run at 1.85 times slower.
-       Closed for this machine; the second machine was not available to
-       rerun on.
+       commit f641b8f: 28 min 13 s on eight cores here, the longest run
+       290 s (model at ff_cold), so about 52 minutes and 9 minutes a run at
+       1.85 times slower. The runs stay under a third of their limits there,
+       but the whole run does not fit 30 minutes on that machine. Closed for
+       this machine only; the second machine was not available to rerun on.
    * - R10
      - A mode change's droop did not fit the rail window.
      - high
@@ -195,8 +198,11 @@ repeats them.
      - medium
      - Mismatch only at the window's two ends, on the short rail_step bench;
        faults aimed at the shifter bench (1.2 s a run); the carrier benches
-       timed with the extracted arm, whose fingers are merged.
-     - As R9. Closed with R9.
+       timed with the extracted arm, whose fingers are merged. The model's
+       wake-up has its own short bench (model_rail), at which the flying
+       capacitor fault is aimed, so that the fault reruns 68 s runs instead
+       of the 149 s model bench.
+     - As R9. Closed with R9 for this machine.
    * - R14
      - A pump and regulator loaded only by 0.2 uA showed no droop.
      - medium

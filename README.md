@@ -30,12 +30,12 @@ gate and body lines, and a small decoder changes modes break-before-make.
 ## Results
 
 Every figure is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row names its corner, from `signoff run signoff/semita_switch.toml` on the
-commit that takes the holding capacitors out of the regulator's ready latch and runs the switching
-benches with gear integration (the last design change). The runs are deterministic, and CI repeats
-them. The transmit arm is simulated from its
-extracted layout (capacitance only) in every bench; every other block from its schematic. Rows
-marked "own" are the project's, in signoff/semita_switch.toml; the rest are the specification's.
+ff_hot) unless the row names its corner, from the CI run of `signoff run
+signoff/semita_switch.toml` at commit f641b8f, which has the model, the decoder's benches and its
+flow. The runs are deterministic, and CI repeats them. The transmit arm is simulated from its
+extracted layout (capacitance only) in every bench, and every other block from its schematic. The
+function and idd benches simulate the decoder's routed netlist from the flow. Rows marked "own" are
+the project's, in signoff/semita_switch.toml, and the rest are the specification's.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ marked "own" are the project's, in signoff/semita_switch.toml; the rest are the 
 | switching time into RX (own) | at most 2 us | 1.33 us | ss_hot | extracted TX arm | met |
 | VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.490 V | ff_cold | extracted TX arm | met |
 | VNEG start-up to -1.35 V | at most 100 us | 30.4 us | ss_cold | extracted TX arm | met |
-| supply current, TX mode | at most 10 uA | 1.92 uA | tt | extracted TX arm | met |
+| supply current, TX mode | at most 10 uA | 1.80 uA | tt | extracted TX arm | met |
 | modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | extracted TX arm | met |
 | off-device gate-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.911 V | ff_hot | extracted TX arm | met |
 | off-device body-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.918 V | ff_cold | extracted TX arm | met |
@@ -64,6 +64,13 @@ marked "own" are the project's, in signoff/semita_switch.toml; the rest are the 
 | level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
 | level shifter delay (own) | at most 50 ns | 8.0 ns | ss_hot | schematic | met |
 | transmit arm alone, insertion loss (signoff/tx_arm.toml) | at most 1.5 dB | 0.65 dB | ss_hot | extracted | met |
+| model against transistors, RX to TX switching time | within 25% | 0.36% | ff_hot | model and extracted TX arm | met |
+| model's switching time into TX / into RX (own) | at most 2 us | 1.367 / 1.329 us | ss_hot | model | met |
+| model's VNEG start-up (own) | at most 100 us | 26.6 us | ss_cold | model | met |
+| decoder logic bench, failed checks (Icarus, Verilator) | 0 | 0, 0 | no corner | RTL and model | met |
+| decoder outputs unknown after reset, Icarus | 0 | 0 | no corner | RTL | met |
+| decoder flow, routing and antenna violations | 0 | 0 | no corner | routed netlist | met |
+| decoder flow, worst slack at slow / fast corner, 5% derate | at least 0 ns | 0.699 / 0.183 ns | flow corners | routed netlist | met |
 
 At the rail that the rail_after_term row allows (-1.25 V), rf_small and harmonics were run once
 outside CI on copies of their decks: 1.06 dB loss and 37.8 dB isolation at ss_hot, H2 -76.8 dBc and
@@ -76,10 +83,29 @@ inside the specification's 1.5 dB. The TERM to TX droop (125 to 135 mV from the 
 the plan's 0.1 V budget, inside the rail_after_term row.
 
 The datasheet (doc/datasheet.rst) gives these figures with minimum, typical and maximum over the
-corners, and the curves of `make plots`. The real-number model, the decoder's logic bench, reset
-test and flow and two of the four planted faults are not built yet, so the datasheet is a first
-draft without their rows. Every row that is missed or not yet measured is listed with its reason in
-`signoff/pending`.
+corners, the real-number model and its agreement with the transistors, the decoder's verification
+and flow, and the curves of `make plots`. Every part of the specification is built and every row is
+met, so `signoff/pending` lists no open item. The two stretch rows of the termination are missed
+(above), and signoff prints them without gating on them.
+
+## Real-number model and decoder
+
+model/semita_model.sv models the five gate lines (shifter delay and line time constant), each
+stack's on resistance above its threshold and its off capacitance, the port gains at 2.45 GHz with
+50 ohm ports, and the negative rail (pump into the reservoir, the regulator's clocked thresholds,
+the charge that each moving gate line draws). `semita_switch_model` joins it to the decoder RTL. The
+model bench (`scripts/model_bench.py`) fits its 54 parameters at each corner from short block runs,
+runs the model, and runs one RX to TX transition on the transistors to compare switching times.
+`make model-record` fits it at every corner and runs the logic bench's mode sequences on each fit,
+into doc/model_record.csv, failures included.
+
+The decoder (rtl/decoder.sv) has a self-checking testbench around the model in Icarus and
+Verilator (benches/logic/decoder_tb.sv, fixed seed, the MODE bits one and 1.6 clocks apart in both
+orders and on either side of an edge, reset in every mode, a mode asked for again while breaking,
+RAIL_OK withheld, and random requests) and a reset test in Icarus that fails on any unknown output.
+`scripts/flow_decoder.sh` runs it through the stock OpenROAD flow on sky130hd with slow and fast
+corners and a 5% derate, and `make build` writes the routed netlist as SPICE with the kit's CDL as
+masters, for the function and idd benches.
 
 ## Commands
 
@@ -89,16 +115,17 @@ make check    # run the tests, then signoff run on each configuration in signoff
 make layout   # draw the transmit arm into build/layout
 make trim     # the production trim over the five corners and 20 mismatch samples, into doc/trim_record.csv
 make plots    # the datasheet's runs into build/plots and its plots into doc/plots (needs matplotlib)
+make model-record  # the model fitted at every corner, with the logic bench's sequences, into doc/model_record.csv
 ```
 
 `make test` runs the tests of the trim reading, of the benches' measurement code, of the finger
-merge and of the plot data on their own. `make layout-png` redraws doc/tx_arm_layout.png with
+merge, of the plot data, of the model's fits and of the flow bench's report reading on their own. `make layout-png` redraws doc/tx_arm_layout.png with
 KLayout. `make plots` takes about 20 minutes on two cores, and CI does not run it.
 
 ## Tools
 
 The build needs ngspice 45, xschem, Magic, Netgen, Yosys with read_slang, OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, Verilator,
 Python 3 with NumPy, KLayout for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the
 sign-off tool `signoff`. `make plots` also needs matplotlib, which is installed here with pip.
 Continuous integration runs `.ci/run`, which installs its Debian packages, calls `make check` and
@@ -139,44 +166,50 @@ holds TERM, whatever MODE asks, until the regulator reports the rail ready: the 
 
 ## Testbenches and CPU
 
-Each bench is a plain ngspice deck in `benches/`, except the trim, which is a command
-(`scripts/trim.py`) that writes its own decks. The seconds are wall-clock seconds of each run inside
-one whole `.ci/run` (a fresh clone of commit 48e039b with an empty HOME, eight runs at a time on an
-eight-core machine), read from the times of each run's files. Since that commit the switching
-benches use gear integration, which took their runs from about 85 to 135 s (switching) and from
-71 to 118 s (switching_rx) in a later `signoff run` outside CI; the closing CI run of the change
-gives the whole time.
+Each bench is a plain ngspice deck in `benches/`, except the trim, the model, the logic and the flow
+benches, which are commands (`scripts/trim.py`, `scripts/model_bench.py`, `scripts/logic_bench.sh`,
+`scripts/flow_figures.py`). The seconds are wall-clock seconds of each run inside one whole
+`.ci/run` (a fresh clone of commit f641b8f with an empty HOME, eight runs at a time on an eight-core
+machine), read from the times of each run's files. The logic and flow benches simulate no corner,
+but signoff runs them once for each corner.
 
 | bench | instance | prints | runs | seconds a run, mean / longest | run-seconds |
 |---|---|---|---|---|---|
-| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 5 | 3 / 8 | 16 |
-| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 5 | 47 / 48 | 235 |
-| stress | semita_core, +10 dBm into 3:1, VNEG -1.65 V | vgd_max_v, vbd_max_v | 5 | 34 / 37 | 171 |
-| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 25 | 35 / 47 | 877 |
-| shifter | one level shifter into the term stack's lines, VNEG -1.65 V | flips_ok, delay_ns | 25 | 1 / 2 | 29 |
-| regulator | rail_regulator and charge_pump, supply from 0 V | ref_startup_us, vneg_v, vneg_min_v, vneg_max_v, skip_period_us, ireg_ua | 5 | 91 / 95 | 455 |
-| rail | semita_core, DC ports, TERM for 62 us, one TERM to TX step | vneg_v, vneg_min_v, vneg_max_v, vneg_exit_v | 9 | 48 / 56 | 429 |
-| rail_step | the same, step 10 us in | vneg_min_v, vneg_max_v, vneg_exit_v | 40 | 14 / 18 | 543 |
-| switching | semita_switch, decoder RTL through d_cosim, into TX | t_switch_us | 5 | 85 / 103 | 423 |
-| switching_rx | the same, into RX | t_switch_us | 5 | 71 / 80 | 355 |
-| pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 105 / 119 | 526 |
-| idd | semita_switch, decoder gates, TX | idd_ua | 1 | 107 / 107 | 107 |
-| function | semita_switch, decoder gates, 245 MHz probes | modes_ok | 5 | 120 / 140 | 601 |
+| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 5 | 5 / 12 | 23 |
+| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 5 | 93 / 101 | 467 |
+| stress | semita_core, +10 dBm into 3:1, VNEG -1.65 V | vgd_max_v, vbd_max_v | 5 | 51 / 53 | 253 |
+| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 25 | 48 / 77 | 1188 |
+| shifter | one level shifter into the term stack's lines, VNEG -1.65 V | flips_ok, delay_ns | 25 | 1 / 2 | 36 |
+| regulator | rail_regulator and charge_pump, supply from 0 V | ref_startup_us, vneg_v, vneg_min_v, vneg_max_v, skip_period_us, ireg_ua | 5 | 113 / 117 | 567 |
+| rail | semita_core, DC ports, TERM for 62 us, one TERM to TX step | vneg_v, vneg_min_v, vneg_max_v, vneg_exit_v | 9 | 71 / 81 | 640 |
+| rail_step | the same, step 10 us in | vneg_min_v, vneg_max_v, vneg_exit_v | 40 | 18 / 26 | 733 |
+| switching | semita_switch, decoder RTL through d_cosim, into TX | t_switch_us | 5 | 168 / 178 | 841 |
+| switching_rx | the same, into RX | t_switch_us | 5 | 172 / 179 | 862 |
+| pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 126 / 132 | 632 |
+| idd | semita_switch, decoder's routed netlist, TX | idd_ua | 1 | 179 / 179 | 179 |
+| function | semita_switch, decoder's routed netlist, 245 MHz probes | modes_ok | 5 | 193 / 267 | 965 |
+| model | block runs, the model, and semita_switch with the decoder RTL, RX to TX | switch_error_pct, t_switch_model_us, t_switch_rx_model_us, t_switch_us | 5 | 149 / 290 | 746 |
+| model_rail | block runs and the model's wake-up | startup_model_us, wakeup_model_us, make_model_us, droop_model_mv | 5 | 68 / 161 | 342 |
+| logic | decoder and model in Icarus and Verilator, reset test in Icarus | failures, reset_unknowns | 5 | 31 / 32 | 154 |
+| flow | the routed decoder, one Liberty corner at a time | violations, slack_slow_ns, slack_fast_ns | 5 | 3 / 3 | 14 |
 
 The runs of the whole configuration, faults included:
 
 | configuration | runs | run-seconds | check time | verdict |
 |---|---|---|---|---|
-| signoff/semita_switch.toml, spec | 140 | 4766 | 634 s | SIGNOFF OPEN (the rows in signoff/pending) |
-| signoff/semita_switch.toml, fault (level shifter body pull-down to VSS, shifter bench) | 5 | | 3 s | caught by shifter_flips |
-| signoff/semita_switch_crossed.toml, spec | 10 | 287 | 63 s | SIGNOFF PASS |
-| signoff/tx_arm.toml, drc, lvs, pex, spec | 5 | 6 | 20 s | SIGNOFF PASS |
-| signoff/tx_arm.toml, fault (body resistors to the gate rail, layout) | 1 | | 7 s | caught by lvs |
-| whole .ci/run, build and tests included | | | 12 min 26 s | exit 0 |
+| signoff/semita_switch.toml, spec | 160 | 8643 | 1189 s | SIGNOFF PASS |
+| signoff/semita_switch.toml, faults (shifter body pull-down to VSS, two-sample decoder, flying capacitors of a tenth of their area) | 35 | | 253 s | each caught by its row |
+| signoff/semita_switch_crossed.toml, spec | 10 | 349 | 81 s | SIGNOFF PASS |
+| signoff/tx_arm.toml, drc, lvs, pex, spec | 5 | 8 | 26 s | SIGNOFF PASS |
+| signoff/tx_arm.toml, fault (body resistors to the gate rail, layout) | 1 | | 8 s | caught by lvs |
+| whole .ci/run, build and tests included | | | 28 min 13 s | exit 0 |
 
-The whole run took 12 minutes 26 seconds and 84 CPU-minutes on this eight-core machine. On the second
-machine of the first cut's review, where a bench ran 1.85 times slower, that scales to about 23
-minutes; the longest run (pump, 119 s) to under 4 minutes, against the third of its 30 minutes.
+The whole run took 28 minutes 13 seconds and about 160 CPU-minutes on this eight-core machine,
+against 12 minutes 26 seconds before the model, the decoder's benches, the flow and the two new
+faults. The longest run (model at ff_cold, 290 s, where the line run's operating point falls back to
+a 500 us transient one) is under a third of its 30 minutes. On the second
+machine of the first cut's review, where a bench ran 1.85 times slower, the whole run would take
+about 52 minutes, so CI fits the 30 minutes only on a machine like this one.
 
 The switching benches gate the carrier on from 100 ns before each make edge until the envelope has
 settled, and run the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
@@ -242,6 +275,7 @@ signoff/tx_arm.toml checks it (DRC, LVS, a capacitance-only extraction and the a
 | `xschem/` | leaf cells: tx_arm, rx_arm, term_arm, level_shifter, charge_pump, rail_regulator |
 | `spice/` | semita_core and semita_switch, the decoder's d_cosim wrapper |
 | `rtl/` | decoder |
+| `model/` | real-number model and its two run benches (a mode change, the rail's wake-up) |
 | `flow/` | the decoder's OpenROAD flow configuration, constraints and clock-tree step |
 | `layout/` | Magic script of the transmit arm |
 | `benches/` | testbenches and their shared measurement code |
