@@ -710,12 +710,13 @@ logic benches in the CI run at commit f641b8f.
      - 0
      - logic bench
 
-Both slacks are hold on the synchroniser. The logic bench runs 3528 checks in
-each simulator over 785 clock edges: no two series enables at once, no
+Both slacks are hold on the synchroniser. The logic bench runs 3613 checks in
+each simulator over 802 clock edges: no two series enables at once, no
 pattern but the requested mode, ISO or TERM, each make on its exact edge, and
 the model's ANT path once the lines settle. Its cases are listed in the
 design review (R4, R8 and R15). The planted two-sample decoder
-(tests/faults/decoder_two_samples.patch) gives 90 failures in each simulator.
+(tests/faults/decoder_two_samples.patch) gives 93 failures in each simulator,
+six of them expected checks that did not run.
 
 Curves
 ------

@@ -146,7 +146,7 @@ repeats them.
        and 1.6 clocks apart in both orders, and MODE0 5 ns before one edge with
        MODE1 5 ns after the next, 0 failures in Icarus and Verilator; the
        planted two-sample decoder (tests/faults/decoder_two_samples.patch)
-       gives 90 failures in each. Closed.
+       gives 93 failures in each. Closed.
    * - R9
      - In CI on a second eight-core machine the switching runs hit their
        20-minute limit and .ci/run took 48 minutes.
