@@ -283,9 +283,10 @@ Model lines fitted on the wrong part of their swing
 
 Regulator thresholds read late on a ramp
    A transient ramp of VNEG at 83 mV/us read the pumping threshold at
-   -1.58 V going down and -1.42 V going up, against about -1.48 V settled,
-   because the ready taps carry filter capacitors to VSS and the loop
-   decides once a clock. A DC sweep of the core instead needed gmin stepping
+   -1.58 V going down and -1.42 V going up, against about -1.48 V settled.
+   The comparators decide once a clock and the ready taps carry capacitors
+   to VSS against latch kickback, but the lag of the pumping comparator,
+   whose tap is compensated, was not traced further. A DC sweep of the core instead needed gmin stepping
    at every point and ran for over ten minutes. The model bench now reads
    VREF and the three taps at one operating point and solves the linear
    divider for the rail that puts each tap at 0 V (pumping -1.479 V, set

@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
-sources=(rtl/decoder.sv model/semita_model.sv)
+sources=(benches/logic/decoder_harness.sv rtl/decoder.sv model/semita_model.sv)
 
 # pass a fitted parameter file on to the model
 plusargs=()

@@ -26,6 +26,8 @@ VNEG_LINES = -1.52
 
 # gate-line runs: one stack moves at each edge, 800 ns apart, with the DC probe on the port the
 # edge's path reaches (ANT for the term stack, TX and RX for their arms)
+# The run starts in TERM, so the term stack leaves it a second time to reach ISO for the arms;
+# each stack and direction is fitted on its first edge.
 SLOT = 800e-9
 EDGES = [
     ("ts", 0, "ant"), ("ts", 1, "ant"), ("ts", 0, "ant"),
@@ -273,10 +275,11 @@ def fit_lines(table, vdd):
     time = table["time"]
     times = line_times()
     result = {}
-    rise_seen = set()
+    done = set()
     for (stack, level, port), edge in zip(EDGES, times):
-        if stack == "ts" and edge > times[1]:
+        if (stack, level) in done:
             continue
+        done.add((stack, level))
         gate = table["g_" + stack]
         start = model_fit.value_at(time, gate, edge - 5e-9)
         end = vdd if level else VNEG_LINES
@@ -288,13 +291,12 @@ def fit_lines(table, vdd):
 
         # charge drawn into VNEG over the edge's slot, less the rail's static current
         base = (time > edge - 100e-9) & (time < edge - 10e-9)
-        slot = (time >= edge) & (time < edge + SLOT - 150e-9)
+        window = (time >= edge) & (time < edge + SLOT - 150e-9)
         static = float(numpy.mean(table["ineg"][base]))
-        charge = float(numpy.trapezoid(table["ineg"][slot] - static, time[slot]))
+        charge = float(numpy.trapezoid(table["ineg"][window] - static, time[window]))
         result["q_%s_pc_%s" % (kind, stack)] = charge * 1e12
 
-        # resistance of the stack on the probe path along the edge
-        window = (time >= edge) & (time < edge + SLOT - 150e-9)
+        # conductance of the stack on the probe path along the edge
         if stack == "ts":
             current = (PROBE - table["ant"][window]) / PORT
             across = table["ant"][window] - table["tn"][window]
@@ -308,10 +310,8 @@ def fit_lines(table, vdd):
             current = (PROBE - table[port][window]) / PORT - table["ant"][window] / PORT
             across = table[port][window]
         conductance = numpy.clip(current / numpy.maximum(across, 1e-9), 0, None)
-        gate_window = gate[window]
-        if level and stack not in rise_seen:
-            rise_seen.add(stack)
-            result["vth_" + stack] = model_fit.fit_conduction(gate_window, conductance)
+        if level:
+            result["vth_" + stack] = model_fit.fit_conduction(gate[window], conductance)
             result["ron_" + stack] = 1.0 / float(numpy.mean(conductance[-20:]))
     for stack in STACKS:
         for key in ("delay_on_", "delay_off_", "tau_on_", "tau_off_", "vth_", "ron_", "q_on_pc_", "q_off_pc_"):

@@ -53,35 +53,35 @@ class CornerReport(unittest.TestCase):
 class RouteViolations(unittest.TestCase):
     def test_known_report(self):
         print("flow figures: three DRC violations, as the router's log ends")
-        count = flow_figures.count_route_violations(case("flow_drc_known.rpt"), case("flow_route_three.log"))
+        count = flow_figures.count_route_violations(case("flow_drc_known.rpt"), case("flow_route_three.txt"))
         self.assertEqual(count, 3)
 
     def test_clean_route(self):
         print("flow figures: an empty DRC report after a clean last iteration")
-        count = flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_clean.log"))
+        count = flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_clean.txt"))
         self.assertEqual(count, 0)
 
     def test_report_against_log(self):
         print("flow figures: a DRC report that the log contradicts must fail")
         with self.assertRaisesRegex(flow_figures.ReportError, "lists 0 violations, .* ends on 3"):
-            flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_three.log"))
+            flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_three.txt"))
         with self.assertRaisesRegex(flow_figures.ReportError, "lists 3 violations, .* ends on 0"):
-            flow_figures.count_route_violations(case("flow_drc_known.rpt"), case("flow_route_clean.log"))
+            flow_figures.count_route_violations(case("flow_drc_known.rpt"), case("flow_route_clean.txt"))
 
     def test_unfinished_log(self):
         print("flow figures: a router log with no final count must fail")
         with self.assertRaisesRegex(flow_figures.ReportError, "no final violation count"):
-            flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_cut.log"))
+            flow_figures.count_route_violations(case("flow_drc_empty.rpt"), case("flow_route_cut.txt"))
 
     def test_garbled_report(self):
         print("flow figures: a garbled DRC report must fail")
         with self.assertRaisesRegex(flow_figures.ReportError, "unexpected line 'bbox"):
-            flow_figures.count_route_violations(case("flow_drc_garbled.rpt"), case("flow_route_three.log"))
+            flow_figures.count_route_violations(case("flow_drc_garbled.rpt"), case("flow_route_three.txt"))
 
     def test_missing_report(self):
         print("flow figures: a missing DRC report must fail")
         with self.assertRaisesRegex(flow_figures.ReportError, "cannot read"):
-            flow_figures.count_route_violations(case("flow_drc_absent.rpt"), case("flow_route_clean.log"))
+            flow_figures.count_route_violations(case("flow_drc_absent.rpt"), case("flow_route_clean.txt"))
 
 
 class Figures(unittest.TestCase):

@@ -163,19 +163,19 @@ class RunData(unittest.TestCase):
     def test_figures(self):
         print("plot data: figures from echo and meas lines of a run log, in order, the others left out")
         names = ["h2_dbc", "t_switch_us", "t_clk", "vneg_v", "vneg_exit_v"]
-        figures = data.read_figures(case("plot_run_known.log"), names)
+        figures = data.read_figures(case("plot_run_known.txt"), names)
         self.assertEqual(figures, {"h2_dbc": [-88.858], "t_switch_us": [1.3337, 1.5839], "t_clk": [5.005001e-07],
                                    "vneg_v": [-1.514985], "vneg_exit_v": [-1.360182]})
 
     def test_missing_figure(self):
         print("plot data: a figure the log lacks must fail")
         with self.assertRaisesRegex(data.PlotDataError, "no figure vneg_min_v"):
-            data.read_figures(case("plot_run_known.log"), ["h2_dbc", "vneg_min_v"])
+            data.read_figures(case("plot_run_known.txt"), ["h2_dbc", "vneg_min_v"])
 
     def test_garbled_figure(self):
         print("plot data: a figure that is not a number must fail")
         with self.assertRaisesRegex(data.PlotDataError, "not finite"):
-            data.read_figures(case("plot_run_garbled.log"), ["h2_dbc", "h3_dbc"])
+            data.read_figures(case("plot_run_garbled.txt"), ["h2_dbc", "h3_dbc"])
 
     def test_missing_log(self):
         print("plot data: a missing run log must fail")

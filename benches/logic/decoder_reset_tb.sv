@@ -26,33 +26,7 @@ module decoder_reset_tb;
   // rail flag unknown until the bench lets the model's flag in
   assign rail_in = rail_known ? rail_ok : 1'bx;
 
-  decoder dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .rail_ok(rail_in),
-      .mode   (mode),
-      .en_txs (en_txs),
-      .en_txh (en_txh),
-      .en_rxs (en_rxs),
-      .en_rxh (en_rxh),
-      .en_ts  (en_ts)
-  );
-
-  semita_model model (
-      .clk       (clk),
-      .en_txs    (en_txs),
-      .en_txh    (en_txh),
-      .en_rxs    (en_rxs),
-      .en_rxh    (en_rxh),
-      .en_ts     (en_ts),
-      .rail_ok   (rail_ok),
-      .ant_path  (ant_path),
-      .path_clash(path_clash),
-      .vneg      (vneg),
-      .gain_tx   (gain_tx),
-      .gain_rx   (gain_rx),
-      .gain_iso  (gain_iso)
-  );
+  decoder_harness harness (.*);
 
   int samples = 0;
   int unknowns = 0;
