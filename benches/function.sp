@@ -1,16 +1,11 @@
-semita-switch function, every mode through the gate-level decoder
+semita-switch function from power-up, every mode through the gate-level decoder
 .include $ROOT/spice/semita_switch.spice
 .include $ROOT/build/decoder/decoder_gates.spice
 
-* reservoir start at the regulated rail
-* The rail bench settles between -1.48 and -1.50 V at every corner and supply, and the most
-* negative value is the hardest on the shifter latches.
-.param vneg_start = -1.50
-
-* tighter truncation error for the gate-level flops
-* With the default trtol, coarse steps across the clock edges upset the flops at ff, 85 C:
-* the TX request was lost and the break into RX came a clock early.
-.option trtol=1
+* tighter truncation error for the gate-level flops, and KLU
+* With the default trtol, coarse steps across the clock edges upset the flops at ff, 85 C (the TX
+* request was lost and the break into RX came a clock early), and the ready latch fell at ff_hot.
+.option trtol=1 klu
 
 * probe level and timing
 * Each burst holds exactly 10 probe periods, and the projections below run over it alone.
@@ -21,24 +16,28 @@ semita-switch function, every mode through the gate-level decoder
 .param cycle = 1.75u
 .param settle = 1.54u
 
+* first probe after the rail is reported ready at every corner
+.param walk = 45u
+.csparam walk = {walk}
+
 * TX probe of mode k (TERM, TX, RX, ISO), then its ANT probe
-.func tx_burst(k) {0.85u + k*cycle}
+.func tx_burst(k) {walk + k*cycle}
 .func ant_burst(k) {tx_burst(k) + burst + 2*ramp}
 
-* supplies
-vdd VDD 0 {vdd}
+* ramp the supply from zero
+vdd VDD 0 pwl(0 0 1u {vdd})
 
-* 4 MHz clock through 50 ohm, 1 ns edges
-vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
+* start the 4 MHz clock after the ramp, through 50 ohm with 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} 2.125u 1n 1n 124n 250n)
 rclk clk_source CLK 50
 
-* reset released between clock edges
-vrst rst_source 0 pwl(0 0 600n 0 601n {vdd})
+* release reset between clock edges
+vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rrst rst_source RST_N 50
 
 * modes TERM, TX, RX, ISO, seven clocks each
-* MODE edges fall 65 ns ahead of clock edges 4, 11 and 18, well clear of the flops' setup
-* window, so each mode is made on edge 8, 15 or 22 and settles for 475 ns before its probes.
+* MODE edges fall 65 ns ahead of a clock edge, well clear of the flops' setup window, so each
+* mode is made on the fourth edge after and settles for 475 ns before its probes.
 vmode0 mode0_source 0 pwl(0 0
 + {tx_burst(1)-settle} 0 {tx_burst(1)-settle+1n} {vdd}
 + {tx_burst(2)-settle} {vdd} {tx_burst(2)-settle+1n} 0
@@ -56,7 +55,8 @@ vtrim0 TRIM0 0 {vdd}
 
 xsw ANT TX RX CLK RST_N MODE1 MODE0 TRIM3 TRIM2 TRIM1 TRIM0 VNEG VDD 0 semita_switch
 
-.include $ROOT/benches/switch_start.sp
+* add the rail load
+iload 0 VNEG 0.2u
 
 * gated 245 MHz probes after each mode has settled, TX first and ANT second
 vgate_tx gate_tx 0 pwl(0 0
@@ -79,34 +79,54 @@ rrx RX 0 50
 
 .control
 set num_threads=1
-save v(ANT) v(TX) v(RX) v(tx_source) v(ant_source) v(VNEG) v(VDD) v(xsw.rail_ok)
+save v(ANT) v(TX) v(RX) v(tx_source) v(ant_source) v(VNEG) v(VDD) v(CLK) v(xsw.rail_ok) v(xsw.en_txs) v(xsw.en_rxs)
 
 * list the modes, each with its TX probe burst and then its ANT probe burst
 set modes = ( TERM TX RX ISO )
 let probe = 245e6
 let burst = 10/probe
 let cycle = 1.75u
-let tx_probe = 0.85u + cycle*vector(4)
+let tx_probe = walk + cycle*vector(4)
 let ant_probe = tx_probe + burst + 40n
 compose want_tx values 0 1 0 0
 compose want_rx values 0 0 1 0
 compose want_term values 1 0 0 0
-let first_mode = tx_probe[1] - 1.54u
 
-* let the step grow to 10 ns between clock edges and probes
+* start every node at 0 V and let the step grow to 10 ns between clock edges and probes
 let stop = tx_probe[3] + 2*burst + 100n
-* a failed operating point falls back to a 500 us transient one, in which the divider settles
-optran 1 1 1 1u 500u 0
-tran 0.1n $&stop 0 10n
-let vneg_end = v(VNEG)[length(time) - 1]
+tran 0.1n $&stop 0 10n uic
+let last = length(time) - 1
+let half = v(VDD)[last]/2
+let vneg_end = v(VNEG)[last]
 echo "vneg_end_v = $&vneg_end"
 
-* check that the rail stays reported ready from the first MODE edge on
+* time the rail and the ready flag from the first clock edge
+let t_clock = 0
+let t_ready = 0
+meas tran t_clock when v(CLK)=$&half rise=1
+meas tran t_ready when v(xsw.rail_ok)=$&half rise=1
+meas tran vneg_min_v min v(VNEG)
+let ready_us = (t_ready - t_clock)/1u
+echo "ready_us = $&ready_us"
+
+* read the rail at the TX and RX make edges
+let t_make_tx = 0
+let t_make_rx = 0
+meas tran t_make_tx when v(xsw.en_txs)=$&half rise=1
+meas tran t_make_rx when v(xsw.en_rxs)=$&half rise=1
+if (t_make_tx gt t_ready) & (t_make_rx gt t_make_tx)
+  meas tran vneg_make_v find v(VNEG) at=$&t_make_tx
+  meas tran vneg_make_v find v(VNEG) at=$&t_make_rx
+else
+  echo "error: TX and RX not made after the rail was ready"
+end
+
+* check that the rail is reported ready from the TERM probe on
 * The decoder holds TERM while RAIL_OK is low, so the other modes would never be made.
 let rail_low = 1
-let rail_low = vecmax((time ge first_mode) & (v(xsw.rail_ok) lt 0.5*v(VDD)))
+let rail_low = vecmax((time ge tx_probe[0]) & (v(xsw.rail_ok) lt half))
 if rail_low ne 0
-  echo "error: RAIL_OK low after the first MODE edge, no modes_ok"
+  echo "error: RAIL_OK low after the TERM probe, no modes_ok"
 else
 .include $ROOT/benches/probe.ctl
 end

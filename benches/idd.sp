@@ -3,6 +3,7 @@ semita-switch supply current, TX mode, pump and clock running
 .include $ROOT/build/decoder/decoder_gates.spice
 
 * reservoir start at the regulated rail
+* Starts from the regulated rail, because the supply current is that of a settled skip cycle.
 .param vneg_start = -1.50
 
 vdd VDD 0 {vdd}

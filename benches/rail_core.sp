@@ -3,6 +3,7 @@
 * The including deck sets break_edge, the clock edge of the break.
 
 * reservoir start above the regulated band, so that a pump burst comes first
+* Starts near the regulated rail, because the skip cycles and the step are read once settled.
 .param vneg_start = -1.47
 
 * clock edge number k, at the midpoint of the source's rising edge
@@ -32,7 +33,7 @@ vt2 TRIM2 0 {vdd}
 vt1 TRIM1 0 {vdd}
 vt0 TRIM0 0 {vdd}
 
-xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core
+xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD 0 semita_core
 
 * DC ports and the added rail load
 rtx TX 0 50

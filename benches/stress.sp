@@ -22,7 +22,7 @@ vt2 TRIM2 0 {vdd}
 vt1 TRIM1 0 {vdd}
 vt0 TRIM0 0 {vdd}
 
-xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core
+xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD 0 semita_core
 
 * steer the shifter latches to the TX state
 .nodeset v(xcore.g_txs)={vdd} v(xcore.b_txs)=0 v(xcore.g_txh)={vneg} v(xcore.b_txh)={vneg}

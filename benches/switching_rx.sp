@@ -3,6 +3,7 @@ semita-switch switching time into RX, decoder RTL through d_cosim
 .include $ROOT/spice/decoder_cosim.spice
 
 * reservoir start at the regulated rail
+* Starts from the regulated rail, because the switching time is that of a macro already running.
 * The rail bench settles between -1.48 and -1.50 V at every corner and supply, and the most
 * negative value is the hardest on the shifter latches.
 .param vneg_start = -1.50

@@ -122,7 +122,7 @@ def lines_deck(header, netlist):
         lines.append("rp_%s p_%s %s %g" % (port, port, port.upper(), PORT))
     lines += ["", "* mid trim code",
               "vt3 TRIM3 0 0", "vt2 TRIM2 0 {vdd}", "vt1 TRIM1 0 {vdd}", "vt0 TRIM0 0 {vdd}", "",
-              "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core",
+              "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD 0 semita_core",
               "", inline(os.path.join(ROOT, "benches/core_start.sp")), "",
               ".option klu method=gear", "", ".control", "set num_threads=1",
               "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.pump_on) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
@@ -170,8 +170,8 @@ def ac_deck(header, netlist):
                 lines.append("rs_%s s_%s %s_%s %g" % (mode, mode, port, mode, PORT))
             else:
                 lines.append("r%s_%s %s_%s 0 %g" % (port.lower(), mode, port, mode, PORT))
-        lines.append("x%s ANT_%s TX_%s RX_%s %s TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG ok_%s VDD 0 semita_core"
-                     % (mode, mode, mode, mode, " ".join("en_%s_%s" % (mode, s) for s in STACKS), mode))
+        lines.append("x%s ANT_%s TX_%s RX_%s %s TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG ok_%s clk_ok_%s VDD 0 semita_core"
+                     % (mode, mode, mode, mode, " ".join("en_%s_%s" % (mode, s) for s in STACKS), mode, mode))
         for stack in STACKS:
             gate = "{vdd}" if setting[stack] else str(VNEG_LINES)
             body = "0" if setting[stack] else str(VNEG_LINES)

@@ -70,7 +70,7 @@ def deck(header, netlist):
         lines.append("vc%d c%d 0 dc 0 pwl(%s)" % (bit, bit, code_waveform(bit)))
         lines.append("bt%d TRIM%d 0 v = v(VDD)*v(c%d)" % (bit, bit, bit))
     lines += ["",
-              "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD 0 semita_core",
+              "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD 0 semita_core",
               "",
               "* ports on TX and RX, none on ANT for the DC reading",
               "rtx TX 0 50",

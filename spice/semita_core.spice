@@ -1,6 +1,6 @@
 * semita-switch core
 
-.subckt semita_core ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK VDD VSS
+.subckt semita_core ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD VSS
 
 * arms
 xtx ANT TX g_txs b_txs g_txh b_txh VDD VSS tx_arm
@@ -15,7 +15,7 @@ xls_rxh EN_RXH g_rxh b_rxh VDD VSS VNEG level_shifter
 xls_ts EN_TS g_ts b_ts VDD VSS VNEG level_shifter
 
 * negative rail
-xreg CLK VNEG pump_on RAIL_OK VDD VSS rail_regulator
+xreg CLK VNEG pump_on RAIL_OK CLK_OK VDD VSS rail_regulator
 xpump CLK pump_on VNEG VDD VSS charge_pump
 
 * estimated wire loads, 200 um runs at about 0.1 fF/um
