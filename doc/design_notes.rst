@@ -306,6 +306,35 @@ Reset without an edge
    edge, so its enables stay unknown until the first clock. The model's run
    benches start the reset unknown and drive it low at time zero.
 
+Reset synchroniser unseen by Verilator
+   The first reset synchroniser for RST_N and CLK_OK cleared its two flops
+   and shifted in ones, and its output reset the other registers
+   asynchronously. Verilator starts every register at 0, so that output was
+   low from the start and never fell, and the logic bench's first reset left
+   the enables at 00000 in Verilator (two failures) while Icarus passed. The
+   synchroniser flops are now set by the clear and shift in zeros, and the
+   other registers are reset by their inverted output, which falls on every
+   clear in both simulators.
+
+Clock loss at power-up in the model
+   The model's clock-loss detector first counted the clock's stillness from
+   minus infinity, so CLK_OK fell on the model's first step and every bench
+   began with a sleep. The detector now counts from power-up, so a clock that
+   has not started within the timeout is a sleep.
+
+Logic bench slowed by the clock stops
+   The model took a 1 ns step at all times, and 200 us of the model alone
+   with no line moving took 14.5 s in Icarus, about half of the logic bench.
+   Each clock stop adds the reference's start-up on the wake (16.1 us by
+   default), and the twelve stops added about 330 us. The model now takes
+   1 ns steps while a gate line moves and 25 ns steps otherwise, and an
+   enable edge, a pump decision or a clock loss ends a long step at once.
+   The same 200 us take 0.5 s. On the tt defaults the switching time is
+   unchanged (1.336 us), and the rail's start-up is 0.48 us later, because
+   the model no longer pumps before the first clock edge. The logic bench
+   (``scripts/logic_bench.sh``) now runs 530 us in 26 s, against 201 us in
+   35 s before.
+
 Decoder in the OpenROAD flow
 ----------------------------
 

@@ -1,7 +1,7 @@
 # Decoder constraints
 
 set period 250.0
-set inputs [get_ports {mode[*] rail_ok rst_n}]
+set inputs [get_ports {mode[*] rail_ok rst_n clk_ok}]
 set outputs [all_outputs]
 
 # 4 MHz clock
@@ -20,10 +20,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # asynchronous inputs
-# MODE and RAIL_OK are sampled only by the first synchroniser stage, and RST_N is released with
-# no relation to the clock. On the first edge after the release every register keeps its reset
-# value except the first stages, so a recovery miss is harmless. A one-period bound keeps the
-# input and reset nets short, and their hold and removal checks are dropped.
+# MODE and RAIL_OK are sampled only by the first synchroniser stage. RST_N and CLK_OK clear only
+# the reset synchroniser, with no relation to the clock, and a recovery miss there costs one
+# edge. A one-period bound keeps the input and reset nets short, and their hold and removal
+# checks are dropped.
 set_input_delay 0 -clock clk $inputs
 set_max_delay -ignore_clock_latency $period -from $inputs
 set_false_path -hold -from $inputs

@@ -11,6 +11,7 @@ module semita_model (
     input  logic       en_rxh,
     input  logic       en_ts,
     output logic       rail_ok,
+    output logic       clk_ok,
     output logic [1:0] ant_path,
     output logic       path_clash,
     output real        vneg,
@@ -21,19 +22,22 @@ module semita_model (
 
   localparam int TXS = 0, TXH = 1, RXS = 2, RXH = 3, TS = 4;
   localparam real PI = 3.141592653589793;
+  localparam real CLOCK_PERIOD_NS = 250.0;
 
   // parameters, the fit at tt unless a parameter file is given
   // The model bench fits every value below from block runs at its own corner and passes them
   // with +model_params=FILE, one "name value" pair a line. Stacks are txs, txh, rxs, rxh, ts.
   real vdd           = 1.8;      // V
-  real step_ns       = 1.0;      // integration step
+  real step_ns       = 1.0;      // integration step while a line moves
+  real long_step_ns  = 25.0;     // integration step otherwise
   real freq_hz       = 2.45e9;
   real r_port        = 50.0;     // ohm
   real r_bank        = 48.15;    // termination bank at the mid trim code, ohm
   real pump_vinf     = -2.974;   // pump's open-circuit rail over its start-up, V
   real pump_tau_us   = 29.12;    // pump output resistance times reservoir
   real c_res_pf      = 145.4;    // reservoir
-  real i_load_ua     = 0.887;    // rail load, the added 0.2 uA included
+  real i_load_ua     = 0.4365;   // rail load, the added 0.2 uA included
+  real i_leak_ua     = 0.45;     // stopped pump's current from the reservoir
   real target_v      = -1.479;   // pumping threshold
   real ready_set_v   = -1.404;   // RAIL_OK set below
   real ready_clear_v = -1.099;   // RAIL_OK cleared above
@@ -48,12 +52,27 @@ module semita_model (
   real q_off_pc  [5] = '{10.19, 5.558, 6.485, 5.266, 16.07};      // into VNEG, line to VNEG
   real q_on_pc   [5] = '{0.194, 0.158, 0.198, 0.180, 0.102};      // into VNEG, line to VDD
 
+  // sleep, not fitted
+  // The regulator's clock-loss detector and its power-down are not built yet. The timeout is the
+  // middle of the architecture's window (more than two clock periods, at most 2 us), and the
+  // reference's start-up on a wake is the regulator bench's start-up from 0 V at tt.
+  real clock_timeout_ns = 1000.0;
+  real ref_startup_us   = 16.1;
+
   // state
   logic [4:0] enable;
   logic [4:0] drive;
   logic [4:0] drive_seen;
   logic       pump_on;
   logic       moving;
+  logic       clock_running;
+  logic       pumping;
+  real        last_step = 0.0;
+  event       long_step_done;
+  bit         slept = 1'b0;
+  bit         clock_seen = 1'b0;
+  real        last_clock = 0.0;
+  real        reference_ready = 0.0;
   real        vg [5];
   real        conductance [5];
 
@@ -89,9 +108,9 @@ module semita_model (
   endfunction
 
   // read the parameter file
-  // A file must set each of the 54 fitted parameters once, so that a name lost on the way is
+  // A file must set each of the 55 fitted parameters once, so that a name lost on the way is
   // never replaced by its default.
-  localparam int FITTED = 54;
+  localparam int FITTED = 55;
 
   // Names are compared with if, not case, because Icarus takes the first item of a case on a
   // string whatever the name.
@@ -114,14 +133,18 @@ module semita_model (
     else if (name == "pump_tau_us") pump_tau_us = value;
     else if (name == "c_res_pf") c_res_pf = value;
     else if (name == "i_load_ua") i_load_ua = value;
+    else if (name == "i_leak_ua") i_leak_ua = value;
     else if (name == "target_v") target_v = value;
     else if (name == "ready_set_v") ready_set_v = value;
     else if (name == "ready_clear_v") ready_clear_v = value;
     else begin
       fitted = 1'b0;
       if (name == "step_ns") step_ns = value;
+      else if (name == "long_step_ns") long_step_ns = value;
       else if (name == "freq_hz") freq_hz = value;
       else if (name == "vneg_start") vneg_start = value;
+      else if (name == "clock_timeout_ns") clock_timeout_ns = value;
+      else if (name == "ref_startup_us") ref_startup_us = value;
       else begin
         fitted = 1'b1;
         split = -1;
@@ -180,40 +203,76 @@ module semita_model (
       else drive[k] <= #(delay_off[k] > 0.0 ? delay_off[k] : 0.0) 1'b0;
   end
 
-  // regulator: clocked comparators for the pump and the ready flag
-  always @(posedge clk) begin
-    pump_on <= vneg > target_v;
-    if (vneg < ready_set_v) rail_ok <= 1'b1;
-    else if (vneg > ready_clear_v) rail_ok <= 1'b0;
+  // clock-loss detector: a still clock lowers CLK_OK after the timeout, and a CLK edge raises it
+  // CLK_OK starts high, so a clock that has not started within the timeout is a sleep. A wake
+  // starts the reference again, and the comparators wait for it. At power-up the present
+  // regulator pumps from the first edge, which the pump fit holds.
+  always @(clk) begin
+    last_clock = $realtime;
+    clock_seen = 1'b1;
+    if (clk_ok !== 1'b1) begin
+      clk_ok = 1'b1;
+      if (slept) reference_ready = $realtime + ref_startup_us * 1e3;
+    end
   end
 
-  // gate lines, rail and arms, one step at a time
+  // sleep: CLK_OK low clears the ready flag and stops the pump
+  task automatic detect_clock_loss();
+    clock_running = clock_seen && $realtime - last_clock <= CLOCK_PERIOD_NS;
+    if (clk_ok === 1'b1 && $realtime - last_clock > clock_timeout_ns) begin
+      clk_ok = 1'b0;
+      slept = 1'b1;
+      rail_ok = 1'b0;
+      pump_on = 1'b0;
+    end
+  endtask
+
+  // regulator: clocked comparators for the pump and the ready flag
+  always @(posedge clk)
+    if (clk_ok === 1'b1 && $realtime >= reference_ready) begin
+      pump_on <= vneg > target_v;
+      if (vneg < ready_set_v) rail_ok <= 1'b1;
+      else if (vneg > ready_clear_v) rail_ok <= 1'b0;
+    end
+
+  // gate lines, rail and arms over one step
   task automatic advance(input real dt);
     real target, tau, lead, last;
     moving = 1'b0;
 
-    // move each gate line towards its rail, and take its charge from the reservoir
+    // move each gate line towards its rail with the drive it had over the step
+    for (int k = 0; k < 5; k++) begin
+      target = drive_seen[k] ? vdd : vneg;
+      tau = drive_seen[k] ? tau_on[k] : tau_off[k];
+      vg[k] = vg[k] + (target - vg[k]) * (1.0 - $exp(-dt / tau));
+    end
+
+    // pump the reservoir towards its open-circuit rail while enabled and clocked, and load it
+    // A still clock leaves the pump's core static, and its current then adds to the load. The
+    // loads are leakage to VSS, so the rail decays to 0 V and no further.
+    if (pumping) vneg = vneg + (pump_vinf - vneg) * (1.0 - $exp(-dt / (pump_tau_us * 1e3)));
+    vneg = vneg + (i_load_ua + (clock_running ? 0.0 : i_leak_ua)) * dt / c_res_pf * 1e-3;
+    if (vneg > 0.0) vneg = 0.0;
+
+    // take each new drive, and its charge from the reservoir
     // A fitted delay below zero starts the line part of the way along its exponential, because
     // the line is second order and the fit follows only the part of its swing that matters.
     for (int k = 0; k < 5; k++) begin
-      target = drive[k] ? vdd : vneg;
-      tau = drive[k] ? tau_on[k] : tau_off[k];
       if (drive[k] !== drive_seen[k]) begin
+        target = drive[k] ? vdd : vneg;
+        tau = drive[k] ? tau_on[k] : tau_off[k];
         lead = drive[k] ? delay_on[k] : delay_off[k];
         if (lead < 0.0) vg[k] = target + (vg[k] - target) * $exp(lead / tau);
         vneg = vneg + (drive[k] ? q_on_pc[k] : q_off_pc[k]) / c_res_pf;
         drive_seen[k] = drive[k];
       end
-      vg[k] = vg[k] + (target - vg[k]) * (1.0 - $exp(-dt / tau));
       last = conductance[k];
       conductance[k] = vg[k] > vth[k] ? (vg[k] - vth[k]) / ((vdd - vth[k]) * ron[k]) : 0.0;
       if (conductance[k] - last > 1e-9 || last - conductance[k] > 1e-9) moving = 1'b1;
     end
-
-    // pump the reservoir towards its open-circuit rail while enabled, and load it
-    if (pump_on) vneg = vneg + (pump_vinf - vneg) * (1.0 - $exp(-dt / (pump_tau_us * 1e3)));
-    vneg = vneg + i_load_ua * dt / c_res_pf * 1e-3;
   endtask
+
+  always #(long_step_ns) -> long_step_done;
 
   // path flags from the series stacks
   task automatic update_paths();
@@ -272,15 +331,27 @@ module semita_model (
     vneg = vneg_start;
     pump_on = 1'b1;
     rail_ok = 1'b0;
+    clk_ok = 1'b1;
+    clock_running = 1'b0;
+    pumping = 1'b0;
+    moving = 1'b0;
     for (int k = 0; k < 5; k++) begin
       drive[k] = enable[k] === 1'b1;
       drive_seen[k] = drive[k];
       vg[k] = drive[k] ? vdd : vneg;
     end
     update_gains();
+
+    // take short steps while a gate line moves, and long ones otherwise
+    // The rail's terms are exact over any step, so only the lines need the short one. A new
+    // drive, a pump decision or a clock loss ends a long step at once.
     forever begin
-      #(step_ns);
-      advance(step_ns);
+      if (moving) #(step_ns);
+      else @(drive or pump_on or clk_ok or long_step_done);
+      detect_clock_loss();
+      advance($realtime - last_step);
+      last_step = $realtime;
+      pumping = pump_on && clock_running;
       update_paths();
       if (moving) update_gains();
     end
@@ -303,9 +374,12 @@ module semita_switch_model (
     output real        gain_iso
 );
 
+  logic clk_ok;
+
   decoder logic_part (
       .clk    (clk),
       .rst_n  (rst_n),
+      .clk_ok (clk_ok),
       .rail_ok(rail_ok),
       .mode   (mode),
       .en_txs (enables[4]),
@@ -323,6 +397,7 @@ module semita_switch_model (
       .en_rxh    (enables[1]),
       .en_ts     (enables[0]),
       .rail_ok   (rail_ok),
+      .clk_ok    (clk_ok),
       .ant_path  (ant_path),
       .path_clash(path_clash),
       .vneg      (vneg),

@@ -5,6 +5,7 @@
 module decoder (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clk_ok,
     input  logic       rail_ok,
     input  logic [1:0] mode,
     output logic       en_txs,
@@ -29,6 +30,9 @@ module decoder (
     endcase
   endfunction
 
+  logic       clear_n;
+  logic [1:0] hold;
+  logic       run_n;
   logic [1:0] mode_first, mode_sync;
   logic       rail_first, rail_sync;
   logic [1:0] request;
@@ -36,9 +40,22 @@ module decoder (
   logic [1:0] samples;
   logic [4:0] enables;
 
+  // synchronise the release of reset and of clock loss
+  // Either input clears every register at once, with or without a clock. The release reaches
+  // the state machine two edges later, so that a release near an edge cannot split the state.
+  // The rail flag's synchroniser is cleared with the rest, so after a clock loss only a
+  // RAIL_OK that the regulator sets again is let through.
+  assign clear_n = rst_n & clk_ok;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) hold <= 2'b11;
+    else hold <= {hold[0], 1'b0};
+
+  assign run_n = ~hold[1];
+
   // synchronise MODE and the rail-ready flag
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
       mode_first <= TERM;
       mode_sync  <= TERM;
       rail_first <= 1'b0;
@@ -56,8 +73,8 @@ module decoder (
   // break at once, then make a request seen on three clocks in a row
   // Bits that arrive up to two clocks apart show an intermediate code on two samples at most,
   // so the third sample keeps it from being made. The break edge counts as the first sample.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
       target  <= TERM;
       samples <= 2'd0;
       enables <= pattern(TERM);

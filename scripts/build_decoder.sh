@@ -12,12 +12,13 @@ cat > "$out/decoder_cosim.sv" <<'SV'
 `timescale 1ns / 1ps
 
 module decoder_cosim (
-    input  logic [4:0] control,
+    input  logic [5:0] control,
     output logic [4:0] enables
 );
   decoder core (
-      .clk    (control[4]),
-      .rst_n  (control[3]),
+      .clk    (control[5]),
+      .rst_n  (control[4]),
+      .clk_ok (control[3]),
       .rail_ok(control[2]),
       .mode   (control[1:0]),
       .en_txs (enables[4]),

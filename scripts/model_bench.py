@@ -244,7 +244,7 @@ def transition_deck(header, netlist):
              "optran 1 1 1 1u 500u 0", "tran $&step $&stop 0 10n",
              "let half = v(VDD)[0]/2",
              "meas tran t_make_seen when v(xsw.en_txs)=$&half rise=1",
-             "echo \"transition: TX enable at $&t_make_seen\"",
+             "echo \"make_edge $&t_make_seen\"",
              inline(os.path.join(ROOT, "benches/envelope.ctl")), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -384,7 +384,8 @@ def fit_ac(text, lines_fit):
 
 
 def fit_load(lines_text, ac_text, rail_static, vdd):
-    """Rail load of the core less its stopped pump, whose losses the pump fit already holds."""
+    """Rail load of the core less its stopped pump, whose losses the pump fit already holds, and
+    the stopped pump's own current, which loads the rail while the clock is still."""
     drive = re.findall(r"^pump_drive (\S+)\s*$", lines_text, re.MULTILINE)
     static = re.findall(r"^pump_static (\S+) (\S+)\s*$", ac_text, re.MULTILINE)
     if len(drive) != 1 or len(static) != 1:
@@ -394,7 +395,7 @@ def fit_load(lines_text, ac_text, rail_static, vdd):
         pump = float(static[0][1] if level > vdd / 2 else static[0][0])
     except ValueError:
         raise FitError("unreadable pump drive or stopped-pump current")
-    return {"i_load_ua": 0.2 + (rail_static - pump) * 1e6}
+    return {"i_load_ua": 0.2 + (rail_static - pump) * 1e6, "i_leak_ua": pump * 1e6}
 
 
 def fit_pump_run(table, c_res_pf):
@@ -449,29 +450,87 @@ def run_model(workdir, parameters, names):
 
 
 def print_wakeup(path):
-    """Wake-up figures of the model from 0 V with TX asked for."""
+    """Wake-up figures of the model from 0 V with TX asked for, then from a sleep in TX."""
     # An event that never comes in the run prints the run's length as its time, which the
     # start-up row then fails, and the figures after the make are left out.
-    wake = model_fit.read_table(path, ["time", "vneg", "ok", "tx", "term"])
+    wake = model_fit.read_table(path, ["time", "vneg", "ok", "tx", "term", "clock"])
+    time = wake["time"]
     events = {}
     for figure, name, level, rising, text in (
             ("startup_model_us", "vneg", -1.35, False, "the rail stays above -1.35 V"),
             ("wakeup_model_us", "ok", 0.5, True, "RAIL_OK stays low"),
             ("make_model_us", "tx", 0.5, True, "TX is not made")):
         try:
-            events[figure] = model_fit.crossing(wake["time"], wake[name], level, 0.0, rising)
+            events[figure] = model_fit.crossing(time, wake[name], level, 0.0, rising)
         except FitError:
             events[figure] = None
-            print("model: %s for the whole %.0f us run" % (text, wake["time"][-1] * 1e6))
-        at = wake["time"][-1] if events[figure] is None else events[figure]
+            print("model: %s for the whole %.0f us run" % (text, time[-1] * 1e6))
+        at = time[-1] if events[figure] is None else events[figure]
         print("%s = %.5g" % (figure, at * 1e6))
-    if events["make_model_us"] is not None:
-        wake_break = model_fit.crossing(wake["time"], wake["term"], 0.5, 0.0, False)
-        droop = model_fit.droop(wake["time"], wake["vneg"], wake_break, 10e-6)
-        settled = wake["time"] > wake["time"][-1] - 20e-6
-        print("droop_model_mv = %.5g" % (droop * 1e3))
-        print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
-        print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
+    if events["make_model_us"] is None:
+        return
+
+    # figures of the first make, up to the clock's stop
+    started = model_fit.crossing(time, wake["clock"], 0.5, 0.0, True)
+    stop = model_fit.crossing(time, wake["clock"], 0.5, started, False)
+    wake_break = model_fit.crossing(time, wake["term"], 0.5, 0.0, False)
+    droop = model_fit.droop(time, wake["vneg"], wake_break, 10e-6)
+    settled = (time > stop - 20e-6) & (time < stop)
+    print("droop_model_mv = %.5g" % (droop * 1e3))
+    print("vneg_model_v = %.5g" % float(numpy.mean(wake["vneg"][settled])))
+    print("ripple_model_mv = %.5g" % (float(numpy.ptp(wake["vneg"][settled])) * 1e3))
+
+    # sleep and wake
+    restart = model_fit.crossing(time, wake["clock"], 0.5, stop, True)
+    terminated = model_fit.crossing(time, wake["term"], 0.5, stop, True)
+    print("model: clock stopped at %.4g us for %.4g us, TERM %.3g us after the stop"
+          % (stop * 1e6, (restart - stop) * 1e6, (terminated - stop) * 1e6))
+    print("sleep_vneg_model_v = %.5g" % model_fit.value_at(time, wake["vneg"], restart))
+    try:
+        made = model_fit.crossing(time, wake["tx"], 0.5, restart, True)
+    except FitError:
+        print("model: TX is not made after the wake")
+        print("wake_model_us = %.5g" % ((time[-1] - restart) * 1e6))
+        return
+    print("wake_model_us = %.5g" % ((made - restart) * 1e6))
+    print("wake_make_vneg_model_v = %.5g" % model_fit.value_at(time, wake["vneg"], made))
+
+
+def one_figure(text, name, separator=" ="):
+    """The one value that a run printed under name."""
+    found = re.findall(r"^%s%s (\S+)\s*$" % (re.escape(name), separator), text, re.MULTILINE)
+    if len(found) != 1:
+        raise FitError("the transistor run printed %d values of %s" % (len(found), name))
+    try:
+        return float(found[0])
+    except ValueError:
+        raise FitError("the transistor run printed %s for %s" % (found[0], name))
+
+
+def given_parameters(path):
+    """Model parameters from a file in place of the fit."""
+    print("model: parameters from %s, no fit" % path, flush=True)
+    return model_fit.read_parameters(path)
+
+
+def fitted_parameters(header, netlist, workdir, vdd):
+    """Block runs at the corner and the model's parameters fitted to them."""
+    # block runs and fits
+    lines_text = run_ngspice(workdir, "lines", lines_deck(header, netlist))
+    names = ["time", "ant", "tx", "rx", "tn", "ineg"] + ["g_" + s for s in STACKS]
+    lines_table = model_fit.read_table(os.path.join(workdir, "lines.txt"), names)
+    parameters = {"vdd": vdd}
+    parameters.update(fit_lines(lines_table, vdd))
+    parameters.update(fit_thresholds(lines_text))
+    ac_text = run_ngspice(workdir, "ac", ac_deck(header, netlist))
+    parameters.update(fit_ac(ac_text, parameters))
+    parameters.update(fit_load(lines_text, ac_text, parameters.pop("rail_static"), vdd))
+    run_ngspice(workdir, "pump", pump_deck(header, netlist))
+    pump_table = model_fit.read_table(os.path.join(workdir, "pump.txt"), ["time", "vneg", "clk"])
+    parameters.update(fit_pump_run(pump_table, parameters["c_res_pf"]))
+    for name in sorted(parameters):
+        print("model: %s %.5g" % (name, parameters[name]))
+    return parameters
 
 
 def main():
@@ -491,21 +550,10 @@ def main():
         handle.write(SPICEINIT)
 
     try:
-        # block runs and fits
-        lines_text = run_ngspice(workdir, "lines", lines_deck(header, netlist))
-        names = ["time", "ant", "tx", "rx", "tn", "ineg"] + ["g_" + s for s in STACKS]
-        lines_table = model_fit.read_table(os.path.join(workdir, "lines.txt"), names)
-        parameters = {"vdd": vdd}
-        parameters.update(fit_lines(lines_table, vdd))
-        parameters.update(fit_thresholds(lines_text))
-        ac_text = run_ngspice(workdir, "ac", ac_deck(header, netlist))
-        parameters.update(fit_ac(ac_text, parameters))
-        parameters.update(fit_load(lines_text, ac_text, parameters.pop("rail_static"), vdd))
-        run_ngspice(workdir, "pump", pump_deck(header, netlist))
-        pump_table = model_fit.read_table(os.path.join(workdir, "pump.txt"), ["time", "vneg", "clk"])
-        parameters.update(fit_pump_run(pump_table, parameters["c_res_pf"]))
-        for name in sorted(parameters):
-            print("model: %s %.5g" % (name, parameters[name]))
+        if os.environ.get("MODEL_PARAMS"):
+            parameters = given_parameters(os.environ["MODEL_PARAMS"])
+        else:
+            parameters = fitted_parameters(header, netlist, workdir, vdd)
 
         if part == "rail":
             outputs = run_model(workdir, parameters, ["wakeup"])
@@ -524,14 +572,21 @@ def main():
             print("%s = %.5g" % (figure, model_time * 1e6))
             if name == "switch_tx":
                 model_switch = model_time
+                model_make = model_fit.make_part(mode_time, model_time, make_time)
+
         # the same transition on the transistors
         text = run_ngspice(workdir, "transition", transition_deck(header, netlist))
-        found = re.findall(r"^t_switch_us = (\S+)", text, re.MULTILINE)
-        if len(found) != 1:
-            raise FitError("the transistor run printed %d switching times" % len(found))
-        transistors = float(found[0])
+        transistors = one_figure(text, "t_switch_us")
+        make_edge = one_figure(text, "make_edge", "")
+        transistors_make = model_fit.make_part(mode_time, transistors * 1e-6, make_edge)
+        print("model: transistors made TX at %.4g us" % (make_edge * 1e6))
         print("t_switch_us = %.5g" % transistors)
         print("switch_error_pct = %.4g" % model_fit.error_pct(model_switch * 1e6, transistors))
+
+        # make edge to 90% of the envelope alone
+        print("t_make_model_ns = %.5g" % (model_make * 1e9))
+        print("t_make_ns = %.5g" % (transistors_make * 1e9))
+        print("make_error_pct = %.4g" % model_fit.error_pct(model_make * 1e9, transistors_make * 1e9))
     except FitError as error:
         print("model: %s" % error, file=sys.stderr)
         return 1

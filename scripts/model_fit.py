@@ -147,6 +147,44 @@ def switch_time(time, envelope, t_mode, t_from, t_end, step):
     return float(numpy.max(time[below])) + step - t_mode
 
 
+def read_parameters(path):
+    """Name and value of each line of a model parameter file, each name once."""
+    parameters = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise FitError("cannot read %s: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise FitError("%s line %d is not a name and a value" % (path, number))
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise FitError("%s line %d has no number" % (path, number))
+        if not math.isfinite(value):
+            raise FitError("%s line %d is not finite" % (path, number))
+        if words[0] in parameters:
+            raise FitError("%s sets %s twice" % (path, words[0]))
+        parameters[words[0]] = value
+    if not parameters:
+        raise FitError("%s sets no parameter" % path)
+    return parameters
+
+
+def make_part(t_mode, t_switch, t_make):
+    """Make edge to 90% of the envelope, from the MODE edge, the switching time and the make edge."""
+    if not t_make > t_mode:
+        raise FitError("make edge at %.4g s is not after the MODE edge at %.4g s" % (t_make, t_mode))
+    part = t_mode + t_switch - t_make
+    if not part > 0:
+        raise FitError("envelope at 90%% %.4g s before the make edge" % -part)
+    return part
+
+
 def error_pct(model, transistors):
     if not transistors > 0:
         raise FitError("no transistor figure to compare with")

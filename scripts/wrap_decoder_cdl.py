@@ -7,6 +7,7 @@ import sys
 PORTS = {
     "clk": "CLK",
     "rst_n": "RST_N",
+    "clk_ok": "CLK_OK",
     "rail_ok": "RAIL_OK",
     "mode[1]": "MODE1",
     "mode[0]": "MODE0",
@@ -18,7 +19,7 @@ PORTS = {
 }
 SUPPLY_PORTS = {"VDD", "VSS"}
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
-ORDER = ["CLK", "RST_N", "RAIL_OK", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
+ORDER = ["CLK", "RST_N", "CLK_OK", "RAIL_OK", "MODE1", "MODE0", "EN_TXS", "EN_TXH", "EN_RXS", "EN_RXH", "EN_TS", "VDD", "VSS"]
 
 
 def logical_lines(path):

@@ -1,15 +1,15 @@
 * semita-switch decoder, RTL through d_cosim
 
-.subckt decoder CLK RST_N RAIL_OK MODE1 MODE0 EN_TXS EN_TXH EN_RXS EN_RXH EN_TS VDD VSS
+.subckt decoder CLK RST_N CLK_OK RAIL_OK MODE1 MODE0 EN_TXS EN_TXH EN_RXS EN_RXH EN_TS VDD VSS
 
 * convert inputs to logic levels at one threshold
 * A band between in_low and in_high reads as unknown, and Icarus takes 0 to x and x to 1 as two
 * rising edges, so the clock would advance the synchroniser twice per period.
-aread [CLK RST_N RAIL_OK MODE1 MODE0] [d_clk d_rst_n d_rail_ok d_mode1 d_mode0] decoder_read
+aread [CLK RST_N CLK_OK RAIL_OK MODE1 MODE0] [d_clk d_rst_n d_clk_ok d_rail_ok d_mode1 d_mode0] decoder_read
 .model decoder_read adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
 * run the decoder RTL in Icarus
-artl [d_clk d_rst_n d_rail_ok d_mode1 d_mode0] [d_txs d_txh d_rxs d_rxh d_ts] decoder_rtl
+artl [d_clk d_rst_n d_clk_ok d_rail_ok d_mode1 d_mode0] [d_txs d_txh d_rxs d_rxh d_ts] decoder_rtl
 .model decoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/decoder/decoder.vvp"]
 
 * drive the enables back as voltages

@@ -8,7 +8,7 @@
 xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_2
 
 * break-before-make decoder, gate netlist or d_cosim form as included by the testbench
-xdec clk_buf RST_N rail_ok MODE1 MODE0 en_txs en_txh en_rxs en_rxh en_ts VDD VSS decoder
+xdec clk_buf RST_N RST_N rail_ok MODE1 MODE0 en_txs en_txh en_rxs en_rxh en_ts VDD VSS decoder
 
 xcore ANT TX RX en_txs en_txh en_rxs en_rxh en_ts TRIM3 TRIM2 TRIM1 TRIM0 clk_buf VNEG rail_ok VDD VSS semita_core
 

@@ -191,6 +191,45 @@ class Droop(unittest.TestCase):
             model_fit.droop(time, numpy.zeros_like(time), 20e-6, 10e-6)
 
 
+class MakePart(unittest.TestCase):
+    def test_known(self):
+        print("model fit: make edge 1245 ns after the MODE edge, switching time 1.336 us")
+        part = model_fit.make_part(2.6305e-6, 1.336e-6, 3.8755e-6)
+        self.assertAlmostEqual(part, 91e-9, delta=1e-12)
+
+    def test_make_before_mode(self):
+        print("model fit: a make edge before the MODE edge must fail")
+        with self.assertRaises(FitError):
+            model_fit.make_part(3.8755e-6, 1.336e-6, 2.6305e-6)
+
+    def test_envelope_before_make(self):
+        print("model fit: an envelope at 90% before the make edge must fail")
+        with self.assertRaises(FitError):
+            model_fit.make_part(2.6305e-6, 1.2e-6, 3.8755e-6)
+
+
+class Parameters(unittest.TestCase):
+    def test_known(self):
+        print("model fit: read a known parameter file")
+        parameters = model_fit.read_parameters(case("model_params_known.txt"))
+        self.assertEqual(parameters, {"tau_on_txs": 84.85, "vdd": 1.8, "delay_on_ts": -60.75})
+
+    def test_garbled(self):
+        print("model fit: a line with a unit must fail")
+        with self.assertRaisesRegex(FitError, "line 2"):
+            model_fit.read_parameters(case("model_params_garbled.txt"))
+
+    def test_twice(self):
+        print("model fit: a parameter set twice must fail")
+        with self.assertRaisesRegex(FitError, "twice"):
+            model_fit.read_parameters(case("model_params_twice.txt"))
+
+    def test_missing_file(self):
+        print("model fit: a missing parameter file must fail")
+        with self.assertRaisesRegex(FitError, "cannot read"):
+            model_fit.read_parameters(case("model_params_absent.txt"))
+
+
 class Error(unittest.TestCase):
     def test_both_orders(self):
         print("model fit: error against the transistor figure, both orders")

@@ -6,7 +6,8 @@ module decoder_reset_tb;
 
   localparam real PERIOD = 250.0;
   localparam int RAIL_EDGES = 800;
-  localparam int SAMPLES = 56;
+  localparam int SAMPLES = 70;
+  localparam real STOP = 2500.0;
 
   logic       clk = 1'b0;
   bit         clock_on = 1'b0;
@@ -15,16 +16,22 @@ module decoder_reset_tb;
   logic       rail_known;
   logic       rail_ok;
   logic       rail_in;
+  logic       clk_ok_known;
+  logic       clk_ok;
+  logic       clk_ok_in;
   logic       en_txs, en_txh, en_rxs, en_rxh, en_ts;
   logic [1:0] ant_path;
   logic       path_clash;
   real        vneg, gain_tx, gain_rx, gain_iso;
 
-  // clock that can be held low
-  always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
+  // clock that can be held low, or high with clock_high
+  bit clock_high = 1'b0;
 
-  // rail flag unknown until the bench lets the model's flag in
+  always #(PERIOD / 2) clk = clock_on ? ~clk : clock_high;
+
+  // rail and clock flags unknown until the bench lets the model's flags in
   assign rail_in = rail_known ? rail_ok : 1'bx;
+  assign clk_ok_in = clk_ok_known ? clk_ok : 1'bx;
 
   decoder_harness harness (.*);
 
@@ -56,21 +63,23 @@ module decoder_reset_tb;
     rst_n = 1'bx;
     mode = 2'bxx;
     rail_known = 1'b0;
+    clk_ok_known = 1'b0;
 
     // assert reset with the clock held and every input unknown
     #40;
     rst_n = 1'b0;
     #1;
     sample("reset, clock held");
-    $display("reset: %0.3f us, reset asserted with the clock held, MODE and RAIL_OK unknown", $realtime / 1000.0);
+    $display("reset: %0.3f us, reset asserted with the clock held, MODE, RAIL_OK and CLK_OK unknown", $realtime / 1000.0);
 
     // run the clock through reset
     #100;
     clock_on = 1'b1;
-    sample_edges(8, "in reset, MODE and RAIL_OK unknown");
+    sample_edges(8, "in reset, MODE, RAIL_OK and CLK_OK unknown");
 
     // release between edges with MODE still unknown and the model's rail flag low
     rail_known = 1'b1;
+    clk_ok_known = 1'b1;
     #90;
     rst_n = 1'b1;
     $display("reset: %0.3f us, released with MODE unknown and the rail not ready", $realtime / 1000.0);
@@ -101,6 +110,22 @@ module decoder_reset_tb;
     rst_n = 1'b1;
     $display("reset: %0.3f us, released in TX", $realtime / 1000.0);
     sample_edges(20, "after release, MODE held at TX");
+
+    // lose the clock high in TX until the model lowers CLK_OK, then wake
+    @(posedge clk);
+    #1;
+    clock_high = 1'b1;
+    clock_on = 1'b0;
+    #(STOP);
+    if (clk_ok !== 1'b0) $fatal(1, "reset: the model's CLK_OK stayed high over a %0.0f ns stop", STOP);
+    sample("clock lost in TX");
+    $display("reset: %0.3f us, clock lost in TX", $realtime / 1000.0);
+    clock_on = 1'b1;
+    sample_edges(12, "after the wake, MODE held at TX");
+    clock_on = 1'b0;
+    rst_n = 1'b0;
+    #1;
+    sample("reset after the wake");
 
     $display("reset: %0d samples of eight outputs, %0d unknown bits", samples, unknowns);
     if (samples != SAMPLES) $fatal(1, "reset: %0d samples taken, %0d expected", samples, SAMPLES);

@@ -7,9 +7,12 @@ module decoder_tb;
   localparam real PERIOD = 250.0;
   localparam real SETTLE = 1000.0;
   localparam int RANDOM_REQUESTS = 48;
-  localparam int DIRECTED_STEPS = 36;
+  localparam int DIRECTED_STEPS = 52;
   localparam int RAIL_EDGES = 800;
-  localparam int EDGE_LIMIT = 3000;
+  localparam int EDGE_LIMIT = 4000;
+  localparam int RELEASE_EDGES = 2;
+  localparam real TIMEOUT_MIN = 2.0 * PERIOD;
+  localparam real TIMEOUT_MAX = 2000.0;
   localparam int FAILURES_SHOWN = 20;
   localparam int FAR = 1 << 30;
 
@@ -24,17 +27,25 @@ module decoder_tb;
   logic       rail_allow;
   logic       rail_ok;
   logic       rail_in;
+  logic       clk_ok;
+  logic       clk_ok_allow;
+  logic       clk_ok_in;
   logic       en_txs, en_txh, en_rxs, en_rxh, en_ts;
   logic [4:0] enables;
   logic [1:0] ant_path;
   logic       path_clash;
   real        vneg, gain_tx, gain_rx, gain_iso;
 
-  // clock, 4 MHz
-  always #(PERIOD / 2) clk = ~clk;
+  // clock, 4 MHz, that the bench can hold high or low
+  bit clock_held = 1'b0;
 
-  // decoder and model, with the rail flag gated by the bench
+  always #(PERIOD / 2) if (!clock_held) clk = ~clk;
+
+  // decoder and model, with the rail and clock flags gated by the bench
+  // The model's clock-loss detector stands for the regulator's, which lowers CLK_OK on a still
+  // clock and raises it on the next edge.
   assign rail_in = rail_ok & rail_allow;
+  assign clk_ok_in = clk_ok & clk_ok_allow;
 
   decoder_harness harness (.*);
 
@@ -92,6 +103,7 @@ module decoder_tb;
   int         last_bit_edge = 0;
   int         enable_edge = 0;
   int         stable_edge = FAR;
+  int         release_edge = -FAR;
   int         start_edge = 0;
   bit         start_breaks = 1'b0;
 
@@ -107,8 +119,9 @@ module decoder_tb;
   int unchecked;
   int checks_series = 0, checks_pattern = 0, checks_make = 0, checks_hold = 0;
   int checks_break = 0, checks_reset = 0, checks_path = 0, checks_clash = 0;
+  int checks_loss = 0, checks_stop = 0;
   int superseded = 0, makes_expected = 0, makes_confirmed = 0, missing = 0;
-  int directed_steps = 0, random_done = 0, resets = 0;
+  int directed_steps = 0, random_done = 0, resets = 0, losses = 0, stops = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -170,23 +183,36 @@ module decoder_tb;
     end
   endtask
 
-  // Follow the mode in force: the request while the rail flag is in and reset is off, else TERM.
-  // A change is checked for its break as well when the old mode held over an edge first, so
-  // that the decoder had taken it in.
+  // Follow the mode in force: the request while the rail flag is in and reset and clock loss
+  // are off, else TERM. A change is checked for its break as well when the old mode held over an
+  // edge first, so that the decoder had taken it in. A release reaches the synchronisers
+  // RELEASE_EDGES edges later, or one edge more when it came at an edge or after a stop.
   logic [1:0] request_seen = TERM;
 
-  always @(rst_n or rail_in or request or settled) begin : track
+  function automatic int latest(input int a, input int b);
+    return a > b ? a : b;
+  endfunction
+
+  function automatic int deadline();
+    return latest(latest(last_bit_edge, enable_edge), release_edge) + 5;
+  endfunction
+
+  always @(rst_n or clk_ok_in or rail_in or request or settled) begin : track
     logic [1:0] next;
+    bit         cleared;
     bit         from_request;
     bit         breaks;
-    if (rst_n === 1'b1 && rail_in === 1'b1 && !running) enable_edge = edge_count;
-    running = rst_n === 1'b1 && rail_in === 1'b1;
+    bit         uncertain;
+    bit         released;
+    cleared = rst_n !== 1'b1 || clk_ok_in !== 1'b1;
+    if (!cleared && rail_in === 1'b1 && !running) enable_edge = edge_count;
+    running = !cleared && rail_in === 1'b1;
     next = running ? request : TERM;
     from_request = request != request_seen;
     request_seen = request;
 
-    // force TERM at once in reset
-    if (rst_n !== 1'b1) begin
+    // force TERM at once in reset or clock loss
+    if (cleared) begin
       if (!in_reset) begin
         in_reset = 1'b1;
         if (effective != TERM) left_time[effective] = $realtime;
@@ -196,24 +222,30 @@ module decoder_tb;
         stable_edge = -FAR;
       end
     end else begin
+      uncertain = 1'b0;
+      released = in_reset;
+      if (in_reset) begin
+        uncertain = near_edge() || $realtime - last_edge > PERIOD;
+        release_edge = edge_count + RELEASE_EDGES + int'(uncertain);
+      end
       in_reset = 1'b0;
       if (next != effective) begin
-        breaks = edge_count > stable_edge && (from_request || !running || settled);
-        left_time[effective] = $realtime;
+        breaks = edge_count > stable_edge && (from_request || !running || settled) && !uncertain;
+        left_time[effective] = $realtime + (released ? real'(release_edge - edge_count) * PERIOD : 0.0);
         effective = next;
         close_slot();
-        start_edge = edge_count;
+        start_edge = latest(edge_count, release_edge);
         start_breaks = breaks;
         if (!running) begin
           stable_edge = edge_count;
-          arm(TERM, edge_count + 5, edge_count, breaks);
+          arm(TERM, start_edge + 5, start_edge, breaks);
         end else if (settled) begin
           stable_edge = edge_count;
-          arm(request, (last_bit_edge > enable_edge ? last_bit_edge : enable_edge) + 5, edge_count, breaks);
+          arm(request, deadline(), start_edge, breaks);
         end else stable_edge = FAR;
       end else if (running && settled && !slot_active) begin
         stable_edge = edge_count;
-        arm(request, (last_bit_edge > enable_edge ? last_bit_edge : enable_edge) + 5, start_edge, start_breaks);
+        arm(request, deadline(), start_edge, start_breaks);
       end
     end
   end
@@ -272,9 +304,18 @@ module decoder_tb;
     end
   end
 
+  always @(negedge clk_ok_in) begin
+    #1;
+    if (checking) begin
+      checks_loss++;
+      if (enables !== pattern(TERM)) fail("clock loss did not force TERM");
+    end
+  end
+
   // stimulus helpers
   function automatic bit near_edge();
     real phase;
+    if (clock_held) return 1'b0;
     phase = $realtime - last_edge;
     return phase < 0.5 || phase > PERIOD - 0.5;
   endfunction
@@ -376,7 +417,7 @@ module decoder_tb;
       resets++;
       wait_clocks(uniform(1.0, 3.0));
       rst_n = 1'b1;
-      wait_clocks(6.5);
+      wait_clocks(8.5);
       expect_made(2'(m));
       step_done($sformatf("reset in %s", name(2'(m))));
     end
@@ -390,7 +431,7 @@ module decoder_tb;
     change_mode(RX, 170.0, 1'b0);
     wait_clocks(1.4);
     rst_n = 1'b1;
-    wait_clocks(6.5);
+    wait_clocks(8.5);
     expect_made(RX);
     step_done("reset in TX, RX asked for during reset");
   endtask
@@ -445,6 +486,118 @@ module decoder_tb;
     end
   endtask
 
+  // wait for the model's rail flag after a wake, then for the make
+  task automatic wake_into(input logic [1:0] target);
+    int edges;
+    edges = 0;
+    while (rail_ok !== 1'b1 && edges < RAIL_EDGES) begin
+      @(posedge clk);
+      edges++;
+    end
+    if (rail_ok !== 1'b1) $fatal(1, "logic: the model's rail flag stayed low for %0d clocks after a wake", RAIL_EDGES);
+    wait_clocks(6.5);
+    expect_made(target);
+  endtask
+
+  // hold the clock high or low until the model lowers CLK_OK, then start it again
+  // The model's timeout must lie in the detector's window, and the stop must end in TERM with
+  // RAIL_OK cleared.
+  task automatic stop_clock(input bit high, input real extra, input bit move, input logic [1:0] moved);
+    real stopped, lost;
+    if (high) @(posedge clk);
+    else @(negedge clk);
+    #1 clock_held = 1'b1;
+    stopped = $realtime;
+    stops++;
+    losses++;
+    while (clk_ok === 1'b1 && $realtime - stopped < 2.0 * TIMEOUT_MAX) #10;
+    lost = $realtime - stopped;
+    checks_stop++;
+    if (clk_ok !== 1'b0 || lost <= TIMEOUT_MIN || lost > TIMEOUT_MAX + 10.0)
+      fail($sformatf("CLK_OK low %0.0f ns after the clock stopped", lost));
+    #(extra / 2.0);
+    if (move) change_mode(moved, uniform(0.0, 399.0), draw() % 2 == 1);
+    #(extra / 2.0);
+    checks_stop++;
+    if (enables !== pattern(TERM) || rail_ok !== 1'b0) fail("TERM or a cleared RAIL_OK not held through the stop");
+    clock_held = 1'b0;
+  endtask
+
+  // CLK held high and low in each mode, MODE moved during some stops
+  task automatic clock_stops();
+    logic [1:0] moved;
+    string      level;
+    for (int m = 0; m < 4; m++)
+      for (int high = 1; high >= 0; high--) begin
+        settle_into(2'(m));
+        wait_clear(uniform(0.0, PERIOD));
+        moved = 2'(m) ^ 2'(1 + draw() % 3);
+        stop_clock(high == 1, uniform(500.0, 1500.0), high == 0, moved);
+        wake_into(request);
+        level = high == 1 ? "high" : "low";
+        step_done($sformatf("CLK held %s in %s%s", level, name(2'(m)),
+                            high == 0 ? $sformatf(", %s asked for during the stop", name(moved)) : ""));
+      end
+
+    // a stop shorter than the timeout leaves the mode
+    settle_into(RX);
+    @(posedge clk);
+    #1 clock_held = 1'b1;
+    #(TIMEOUT_MIN - 10.0);
+    checks_stop++;
+    if (clk_ok !== 1'b1 || enables !== pattern(RX)) fail("a stop of two clock periods left RX");
+    clock_held = 1'b0;
+    wait_clocks(3.5);
+    expect_made(RX);
+    step_done("CLK held high for two clock periods in RX");
+
+    // RAIL_OK withheld after the wake
+    settle_into(TX);
+    stop_clock(1'b1, 800.0, 1'b0, TX);
+    rail_allow = 1'b0;
+    wake_into(TERM);
+    wait_clocks(20.3);
+    rail_allow = 1'b1;
+    wait_clocks(6.5);
+    expect_made(TX);
+    step_done("CLK held in TX, RAIL_OK withheld for 20 clocks after the wake");
+  endtask
+
+  // a stop during the change to TERM, two, three and four edges after the MODE edge
+  task automatic stops_while_breaking();
+    for (int edges = 2; edges <= 4; edges++) begin
+      settle_into(TX);
+      @(posedge clk);
+      #5;
+      change_mode(TERM, 0.0, 1'b0);
+      repeat (edges - 1) @(posedge clk);
+      stop_clock(edges != 3, 600.0, 1'b0, TERM);
+      wait_clocks(8.5);
+      expect_made(TERM);
+      wake_into(TERM);
+      step_done($sformatf("CLK held %0d edges after MODE went from TX to TERM", edges));
+    end
+  endtask
+
+  // CLK_OK released before, at and after a clock edge
+  task automatic clock_ok_releases();
+    real offsets [3] = '{-1.0, 0.0, 1.0};
+    for (int r = 0; r < 3; r++) begin
+      settle_into(r == 1 ? TX : RX);
+      wait_clear(uniform(0.0, PERIOD));
+      clk_ok_allow = 1'b0;
+      losses++;
+      wait_clocks(uniform(1.5, 3.0));
+      @(posedge clk);
+      if (offsets[r] < 0.0) #(PERIOD + offsets[r]);
+      else if (offsets[r] > 0.0) #(offsets[r]);
+      clk_ok_allow = 1'b1;
+      wait_clocks(8.5);
+      expect_made(request);
+      step_done($sformatf("CLK_OK released %0.0f ns from a clock edge in %s", offsets[r], name(request)));
+    end
+  endtask
+
   // random requests at random times and skews
   task automatic random_requests();
     logic [1:0] target;
@@ -475,6 +628,7 @@ module decoder_tb;
     rst_n = 1'b1;
     mode = TERM;
     rail_allow = 1'b0;
+    clk_ok_allow = 1'b1;
     $display("logic: decoder bench, seed %0d", state);
 
     // power up in reset with the rail flag withheld
@@ -512,6 +666,9 @@ module decoder_tb;
     resets_in_modes();
     requests_while_breaking();
     rail_withheld();
+    clock_stops();
+    stops_while_breaking();
+    clock_ok_releases();
     random_requests();
 
     // let the last request settle
@@ -520,18 +677,19 @@ module decoder_tb;
     close_slot();
 
     // report
-    $display("logic: %0d edges, %0d directed steps, %0d random requests, %0d resets, %0d changes superseded before their make",
-             edge_count, directed_steps, random_done, resets, superseded);
-    $display("logic: checks: %0d series, %0d pattern, %0d make, %0d hold, %0d break, %0d reset, %0d path, %0d clash",
+    $display("logic: %0d edges, %0d directed steps, %0d random requests, %0d resets, %0d clock stops, %0d changes superseded before their make",
+             edge_count, directed_steps, random_done, resets, stops, superseded);
+    $display("logic: checks: %0d series, %0d pattern, %0d make, %0d hold, %0d break, %0d reset, %0d clock loss, %0d stop, %0d path, %0d clash",
              checks_series, checks_pattern, checks_make, checks_hold, checks_break, checks_reset,
-             checks_path, checks_clash);
+             checks_loss, checks_stop, checks_path, checks_clash);
     $display("logic: %0d of %0d expected makes checked, VNEG %0.3f V at the end", makes_confirmed,
              makes_expected, vneg);
     // count every expected check that did not run as a failure
     // A faulty decoder can skip a make, and the missing checks then add to the count. A bench that
     // ran short with nothing else failing stops without a figure, so it can never read 0.
     unchecked = missing + (makes_expected - makes_confirmed) + (DIRECTED_STEPS - directed_steps)
-                + (RANDOM_REQUESTS - random_done) + (checks_reset != resets);
+                + (RANDOM_REQUESTS - random_done) + (checks_reset != resets) + (checks_loss != losses)
+                + (checks_stop != 2 * stops + 1);
     if (unchecked != 0) $display("logic: %0d expected checks did not run, counted as failures", unchecked);
     if (failures + unchecked == 0 && (checks_break == 0 || checks_path == 0 || checks_hold == 0))
       $fatal(1, "logic: bench incomplete, fewer checks ran than expected");
