@@ -335,6 +335,31 @@ Logic bench slowed by the clock stops
    (``scripts/logic_bench.sh``) now runs 530 us in 26 s, against 201 us in
    35 s before.
 
+Model agreement blind to the gate lines
+   Both sides of the model_agreement row run the same decoder RTL, so about
+   1245 ns of the 1.33 us switching time at tt is latency that they share,
+   and gate lines four times too slow still passed the row. The model bench
+   now also prints ``make_error_pct``: the part from the make edge of the new
+   path's enable (EN_TXS at half VDD on the transistors, the decoder's edge
+   in the model) to 90% of the envelope, held within 25% by the project's
+   row model_make_agreement. The runs below are ``signoff sim
+   signoff/semita_switch.toml model`` at the corner named. The transistor
+   side is semita_switch with the extracted transmit arm, the other blocks'
+   schematics, the decoder RTL through d_cosim and CLK_OK tied to RST_N.
+
+   ========================  ===============  =========  ==============  ================
+   run                       t_make_model_ns  t_make_ns  make_error_pct  switch_error_pct
+   ========================  ===============  =========  ==============  ================
+   tt, fitted                91               87.02      4.57            0.174
+   tt, line taus times four  336              87.02      286.1           18.54
+   ff_hot, fitted            78               71.71      8.77            0.360
+   ========================  ===============  =========  ==============  ================
+
+   The second run reads tests/cases/model_params_slow_lines_tt.txt (the tt
+   fit with its ten ``tau_on`` and ``tau_off`` values four times larger)
+   through ``MODEL_PARAMS``, which replaces the fit. The new row fails on it
+   and model_agreement does not.
+
 Decoder in the OpenROAD flow
 ----------------------------
 
