@@ -328,7 +328,7 @@ Logic bench slowed by the clock stops
    Each clock stop adds the reference's start-up on the wake (16.1 us by
    default), and the twelve stops added about 330 us. The model now takes
    1 ns steps while a gate line moves and 25 ns steps otherwise, and an
-   enable edge, a pump decision or a clock loss ends a long step at once.
+   enable edge, a pump decision or a wake ends a long step at once.
    The same 200 us take 0.5 s. On the tt defaults the switching time is
    unchanged (1.336 us), and the rail's start-up is 0.48 us later, because
    the model no longer pumps before the first clock edge. The logic bench

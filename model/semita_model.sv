@@ -344,7 +344,7 @@ module semita_model (
 
     // take short steps while a gate line moves, and long ones otherwise
     // The rail's terms are exact over any step, so only the lines need the short one. A new
-    // drive, a pump decision or a clock loss ends a long step at once.
+    // drive, a pump decision or a wake ends a long step at once.
     forever begin
       if (moving) #(step_ns);
       else @(drive or pump_on or clk_ok or long_step_done);
