@@ -306,6 +306,60 @@ Reset without an edge
    edge, so its enables stay unknown until the first clock. The model's run
    benches start the reset unknown and drive it low at time zero.
 
+Reset synchroniser unseen by Verilator
+   The first reset synchroniser for RST_N and CLK_OK cleared its two flops
+   and shifted in ones, and its output reset the other registers
+   asynchronously. Verilator starts every register at 0, so that output was
+   low from the start and never fell, and the logic bench's first reset left
+   the enables at 00000 in Verilator (two failures) while Icarus passed. The
+   synchroniser flops are now set by the clear and shift in zeros, and the
+   other registers are reset by their inverted output, which falls on every
+   clear in both simulators.
+
+Clock loss at power-up in the model
+   The model's clock-loss detector first counted the clock's stillness from
+   minus infinity, so CLK_OK fell on the model's first step and every bench
+   began with a sleep. The detector now counts from power-up, so a clock that
+   has not started within the timeout is a sleep.
+
+Logic bench slowed by the clock stops
+   The model took a 1 ns step at all times, and 200 us of the model alone
+   with no line moving took 14.5 s in Icarus, about half of the logic bench.
+   Each clock stop adds the reference's start-up on the wake (16.1 us by
+   default), and the twelve stops added about 330 us. The model now takes
+   1 ns steps while a gate line moves and 25 ns steps otherwise, and an
+   enable edge, a pump decision or a wake ends a long step at once.
+   The same 200 us take 0.5 s. On the tt defaults the switching time is
+   unchanged (1.336 us), and the rail's start-up is 0.48 us later, because
+   the model no longer pumps before the first clock edge. The logic bench
+   (``scripts/logic_bench.sh``) now runs 530 us in 26 s, against 201 us in
+   35 s before.
+
+Model agreement blind to the gate lines
+   Both sides of the model_agreement row run the same decoder RTL, so about
+   1245 ns of the 1.33 us switching time at tt is latency that they share,
+   and gate lines four times too slow still passed the row. The model bench
+   now also prints ``make_error_pct``: the part from the make edge of the new
+   path's enable (EN_TXS at half VDD on the transistors, the decoder's edge
+   in the model) to 90% of the envelope, held within 25% by the project's
+   row model_make_agreement. The runs below are ``signoff sim
+   signoff/semita_switch.toml model`` at the corner named. The transistor
+   side is semita_switch with the extracted transmit arm, the other blocks'
+   schematics, the decoder RTL through d_cosim and CLK_OK tied to RST_N.
+
+   ========================  ===============  =========  ==============  ================
+   run                       t_make_model_ns  t_make_ns  make_error_pct  switch_error_pct
+   ========================  ===============  =========  ==============  ================
+   tt, fitted                91               87.02      4.57            0.174
+   tt, line taus times four  336              87.02      286.1           18.54
+   ff_hot, fitted            78               71.71      8.77            0.360
+   ========================  ===============  =========  ==============  ================
+
+   The second run reads tests/cases/model_params_slow_lines_tt.txt (the tt
+   fit with its ten ``tau_on`` and ``tau_off`` values four times larger)
+   through ``MODEL_PARAMS``, which replaces the fit. The new row fails on it
+   and model_agreement does not.
+
 Decoder in the OpenROAD flow
 ----------------------------
 
