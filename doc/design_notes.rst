@@ -35,7 +35,8 @@ Transmit loss from the bootstrap capacitors
    transmit loss rose from 0.70 dB to 0.95 dB, and trial runs showed that
    the 960 um term stack accounts for 0.20 dB of that. Its bootstrap is now
    0.5 fF per um with compensation of 0.4 and 0.1 fF per um, which costs
-   about 0.09 dB less at nearly the same stress.
+   about 0.09 dB less at nearly the same stress. The device at TN later
+   lost its bootstrap altogether (Term stack too heavy on ANT).
 
 Shunt compensation sized on the estimates
    Once the transmit arm was drawn, its p-well islands measured 40 fF (series)
@@ -47,8 +48,9 @@ Shunt compensation sized on the estimates
 
 Termination stack too resistive
    At W = 640 um the term stack was 3.07 ohm and rose 53% at 1.62 V and
-   85 C. It is now 960 um wide (2.05 ohm at tt), which keeps the trimmed value
-   inside 46 to 54 ohm at that point.
+   85 C. It was made 960 um wide (2.05 ohm at tt), which kept the trimmed
+   value inside 46 to 54 ohm at that point, and later narrowed to 800 um
+   with the loads on ANT estimated (Term stack too heavy on ANT).
 
 Trim bank range too narrow
    The first bank (55.5 ohm fixed branch, 2135 ohm unit cell) trimmed the ff
@@ -64,6 +66,96 @@ Stress bench printed 0 V
 Bias check read small-signal values
    The gate-line check of rf_small ran after the AC analysis and read its
    small-signal vectors. It now runs after ``op`` and before ``ac``.
+
+Transmit loss with the estimated loads
+   The rx and term schematics first carried their wells but none of the
+   wire loads of the drawn transmit arm. They now carry estimates scaled
+   per um of device width from that arm's extraction (capacitance only):
+   0.22 fF/um between drain and source, 0.03 fF/um from a gate to its drain
+   and to its source, 0.055 fF/um (series stacks) and 0.065 fF/um (shunt
+   stack) from a body to its drain and to its source, 14 fF from each series
+   RF node to VSS (scaled by width on the term stack) and 11 fF from each
+   inner shunt node, and junction areas from 0.33 um drawn diffusion. The
+   term arm also carries the trim bank's poly, from the kit's figures over
+   field oxide (106.13 aF/um2 and 55.27 aF/um, half at each end of each
+   resistor, 275 fF on TN) and a 14 fF TN bus. semita_core carries the ANT
+   star and pad, 85 fF for a 60 um x 60 um pad in metal 5 and 80 um of
+   10 um metal 4 from each arm. With the transmit arm extracted and the
+   others from their schematics, rf_small at ss_hot then read 1.360 dB and
+   35.9 dB (1.06 dB and 37.8 dB before), and the trim bench's return loss
+   after trim fell from 11.3 dB to 7.7 dB (ff_cold).
+
+Term stack too heavy on ANT
+   With the loads in place, the off term stack was the largest load on ANT
+   in TX. Trials were screened with rf_small at ss_hot and the stress deck's
+   45 degree phase (the worst one) at ff_cold and ff_hot, 8 periods, worst
+   device of each stack, with the transmit arm extracted. The bootstrap
+   sides are those of each MIM capacitor.
+
+   ==================================================  ========  ========  ==============
+   term stack                                          loss, dB  iso, dB   term stack, V
+   ==================================================  ========  ========  ==============
+   960 um, bootstrap on all three (15.49 um)           1.360     35.95     1.887 / 1.923
+   960 um, no bootstrap                                1.205     35.79     1.919 / 1.994
+   960 um, bootstrap 10.9 um on all three              1.281     35.87     1.898 / 1.947
+   960 um, bootstrap on the device at ANT only         1.236     35.82     1.920 / 1.963
+   960 um, bootstrap on the two devices at ANT         1.283     35.87     1.923 / 1.927
+   the same, CC1 and CC2 12.0 and 5.5 um               1.264     35.85     1.912 / 1.918
+   800 um, bootstrap on the two devices at ANT         1.221     35.81     1.937 / 1.942
+   the same, CC1 and CC2 11.0 and 5.0 um (kept)        1.196     35.78     1.920 / 1.927
+   the same, CC1 and CC2 9.0 and 4.0 um                1.182     35.77     1.910 / 1.939
+   720 um, bootstrap on the two devices at ANT         1.191     35.78     1.945 / 1.951
+   ==================================================  ========  ========  ==============
+
+   The stress column gives the worst gate-drain and body-drain voltage of
+   the term stack at ff_cold; the "no bootstrap" row gives the worst of the
+   whole stress bench at ff_cold. The kept stack is 800 um wide, bootstraps only the two
+   devices at ANT, and has CC1 and CC2 of 11 and 5 um a side, with its
+   wells estimated for the new width. rf_small then reads 1.185 dB at
+   ss_hot (0.175 dB less than with the loads alone) and 35.8 dB isolation,
+   and the stress bench's worst is 1.932 V and 1.938 V at ss_cold, on the
+   device at TN, against 1.915 V and 1.928 V at ff_cold before. The trimmed
+   value spans 47.10 to 53.45 ohm over the corners (46.87 to 52.87 ohm
+   before) and 47.03 to 53.43 ohm on the 20 mismatch samples at tt, with a
+   code step of at most 1.28 ohm. The return loss after trim is 8.1 dB at
+   ff_cold.
+
+Stress bench at one load phase
+   The stress bench loaded ANT with 150 ohm alone, one phase of the 3:1
+   load. It now steps through eight phases in one deck (reflection 0.5 at 0
+   to 315 degrees, a series R with an L or a C) and runs each for 8
+   carrier periods from its operating point, reading the last 3. The 45
+   degree phase (69 ohm and 4.23 nH) is the worst at every corner. A
+   150-period run of that phase at tt and ff_hot showed the worst swing
+   falling by 2 to 6 mV between periods 5 to 8 and periods 147 to 150, so
+   the short runs read slightly high. ``signoff sim`` of the bench at tt,
+   run alone on a shared machine, took 38 s of CPU against 83 s for the
+   single phase of 150 periods.
+
+Trim bench time
+   The trim bench ran nine transients of 1.82 us at a 2 ns step, each with
+   an operating point and a 1.5 us settle of about 790 time points, and a
+   return-loss operating point and AC run at every code, although only the
+   chosen code's were used. The bench now reads every code at 1.8 V and
+   27 C, chooses the code, and then reads only that code at the other eight
+   points, in the same slot of the same code waveform with each run stopped
+   after that slot, and its return loss. The figures at tt are the same to
+   the last printed digit. ``signoff sim`` of the bench at tt, run alone on
+   a shared machine with the netlists of before the loads, took 53 s of CPU
+   against 76 s, and 55 s with the loads and the narrower term stack.
+
+Trim deck with the code held from the start
+   A first version of the faster trim deck held the chosen code from time
+   zero. At ff its operating point at 1.8 V and -20 C failed gmin and
+   source stepping and fell back to a transient operating point, and the
+   readings moved by up to 0.14 ohm, because a code read 38 ns after the
+   current step reads lower than one read later in the sweep. The deck now
+   keeps the sweep's code waveform, so that every operating point starts at
+   code 0 and every reading keeps its timing. Note that the sweep's
+   readings are not fully settled either: at tt, code 7 reads 49.21 ohm
+   38 ns after the current step, 49.33 ohm in its slot of the sweep
+   (178 ns) and 49.37 ohm 1.2 us after it. The slot timing is kept as it
+   was.
 
 Transmit arm layout
 -------------------

@@ -31,6 +31,7 @@ set ngbehavior=hsa
 
 
 def code_waveform(bit):
+    """Trim bit through the code slots, every code in turn after the settle."""
     points = [(0.0, 0.0)]
     level = 0
     for code in CODES:
@@ -50,7 +51,14 @@ def enable_source(name, node, on):
             "b%s %s 0 v = v(VDD)*v(p%s)\n" % (name, name, end, start, start, end, name, node, name))
 
 
-def deck(header, netlist):
+def deck(header, netlist, points, code=None):
+    """Readings at each supply and temperature point, of every code or of one.
+
+    The bank steps through the codes in either case. With one code, each run stops after that
+    code's slot, and the deck reads the return loss at that code at the trim point.
+    """
+    if code is not None and code not in CODES:
+        raise ValueError("no trim code %r" % code)
     root = os.getcwd()
     lines = ["semita-switch termination trim",
              ".include %s" % header,
@@ -89,37 +97,67 @@ def deck(header, netlist):
               "save v(ANT) v(xcore.g_ts)",
               "echo \"trim_current i_force=%g\"" % CURRENT,
               ""]
-    stop = SETTLE + len(CODES) * SLOT
-    for temp in TEMPERATURES:
-        for vdd in SUPPLIES:
-            lines += ["* read every code at %g V and %g C" % (vdd, temp),
-                      "option temp=%g" % temp,
-                      "alter vdd dc=%g" % vdd,
-                      "tran 2n %.4e" % stop,
-                      "meas tran v_off find v(ANT) at=%.4e" % (SETTLE - SLOT - 2 * EDGE),
-                      "meas tran gate find v(xcore.g_ts) at=%.4e" % (SETTLE - SLOT - 2 * EDGE),
-                      "echo \"trim_gate vdd=%g temp=%g v=$&gate\"" % (vdd, temp)]
-            for code in CODES:
-                at = SETTLE + (code + 1) * SLOT - 2 * EDGE
-                lines += ["meas tran v_on_%d find v(ANT) at=%.4e" % (code, at),
-                          "echo \"trim_reading vdd=%g temp=%g code=%d v_on=$&v_on_%d v_off=$&v_off\""
-                          % (vdd, temp, code, code)]
-            lines += ["destroy all", ""]
-    lines += ["* return loss at every code with the port on ANT",
-              "option temp=%g" % TRIM_TEMP,
-              "alter vdd dc=%g" % TRIM_VDD,
-              "alter rport = 50"]
-    for code in CODES:
-        lines += ["alter vc0 dc=%d" % (code & 1),
+    # stop after the last code read
+    codes = list(CODES) if code is None else [code]
+    stop = SETTLE + (codes[-1] + 1) * SLOT
+    for vdd, temp in points:
+        lines += ["* read %s at %g V and %g C" % ("every code" if code is None else "code %d" % code, vdd, temp),
+                  "option temp=%g" % temp,
+                  "alter vdd dc=%g" % vdd,
+                  "tran 2n %.4e" % stop,
+                  "meas tran v_off find v(ANT) at=%.4e" % (SETTLE - SLOT - 2 * EDGE),
+                  "meas tran gate find v(xcore.g_ts) at=%.4e" % (SETTLE - SLOT - 2 * EDGE),
+                  "echo \"trim_gate vdd=%g temp=%g v=$&gate\"" % (vdd, temp)]
+        for reading in codes:
+            at = SETTLE + (reading + 1) * SLOT - 2 * EDGE
+            lines += ["meas tran v_on_%d find v(ANT) at=%.4e" % (reading, at),
+                      "echo \"trim_reading vdd=%g temp=%g code=%d v_on=$&v_on_%d v_off=$&v_off\""
+                      % (vdd, temp, reading, reading)]
+        lines += ["destroy all", ""]
+    if code is not None:
+        lines += ["* return loss at the code with the port on ANT",
+                  "option temp=%g" % TRIM_TEMP,
+                  "alter vdd dc=%g" % TRIM_VDD,
+                  "alter rport = 50",
+                  "alter vc0 dc=%d" % (code & 1),
                   "alter vc1 dc=%d" % ((code >> 1) & 1),
                   "alter vc2 dc=%d" % ((code >> 2) & 1),
                   "alter vc3 dc=%d" % ((code >> 3) & 1),
                   "ac lin 1 2.45e9 2.45e9",
                   "let rl = -db(2*v(ANT) - 1)",
-                  "echo \"trim_return_loss code=%d rl_db=$&rl\"" % code,
-                  "destroy all"]
+                  "echo \"trim_return_loss code=%d rl_db=$&rl\"" % code]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def simulate(workdir, name, text):
+    """Run one deck in ngspice and return its output, or None after reporting a failure."""
+    deck_path = os.path.join(workdir, name + ".sp")
+    log_path = os.path.join(workdir, name + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        output = handle.read()
+    if result.returncode != 0:
+        print("trim: ngspice exited with %d, see %s" % (result.returncode, log_path), file=sys.stderr)
+        return None
+    for line in output.splitlines():
+        if "error" in line.lower() or "failed" in line.lower():
+            print("trim: simulation reported: %s" % line.strip(), file=sys.stderr)
+            return None
+
+    # check that the term stack gate reached its rail at every point
+    for line in output.splitlines():
+        if line.startswith("trim_gate"):
+            fields = dict(item.split("=") for item in line.split()[1:])
+            if float(fields["v"]) < float(fields["vdd"]) - 0.1:
+                print("trim: term stack gate at %s V with VDD at %s V" % (fields["v"], fields["vdd"]),
+                      file=sys.stderr)
+                return None
+    return output
 
 
 def main():
@@ -130,48 +168,40 @@ def main():
         print("trim: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
 
-    # write and run the deck
-    deck_path = os.path.join(workdir, "trim.sp")
-    log_path = os.path.join(workdir, "trim.log")
-    with open(deck_path, "w") as handle:
-        handle.write(deck(header, netlist))
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    print("trim: simulating %d codes at %d supply and temperature points" %
-          (len(CODES), len(SUPPLIES) * len(TEMPERATURES)), flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        print("trim: ngspice exited with %d, see %s" % (result.returncode, log_path), file=sys.stderr)
+    points = [(vdd, temp) for temp in TEMPERATURES for vdd in SUPPLIES]
+    others = [point for point in points if point != (TRIM_VDD, TRIM_TEMP)]
+
+    # read every code at the trim point and choose one
+    print("trim: simulating %d codes at %g V and %g C" % (len(CODES), TRIM_VDD, TRIM_TEMP), flush=True)
+    text = simulate(workdir, "trim", deck(header, netlist, [(TRIM_VDD, TRIM_TEMP)]))
+    if text is None:
         return 1
-    for line in text.splitlines():
-        if "error" in line.lower() or "failed" in line.lower():
-            print("trim: simulation reported: %s" % line.strip(), file=sys.stderr)
-            return 1
-
-    # check that the term stack gate reached its rail at every point
-    for line in text.splitlines():
-        if line.startswith("trim_gate"):
-            fields = dict(item.split("=") for item in line.split()[1:])
-            if float(fields["v"]) < float(fields["vdd"]) - 0.1:
-                print("trim: term stack gate at %s V with VDD at %s V" % (fields["v"], fields["vdd"]),
-                      file=sys.stderr)
-                return 1
-
-    # choose the code at 1.8 V and 27 C
     try:
-        current, readings, return_loss = trim_reading.parse_log(text)
+        current, readings, _ = trim_reading.parse_log(text)
         at_trim = trim_reading.resistances(readings, current, TRIM_VDD, TRIM_TEMP, CODES)
         code = trim_reading.choose_code(at_trim)
         step = trim_reading.step_at(at_trim, code)
+    except trim_reading.TrimReadingError as error:
+        print("trim: %s" % error, file=sys.stderr)
+        return 1
+
+    # read the chosen code at the other supply and temperature points, and its return loss
+    print("trim: simulating code %d at %d more supply and temperature points" % (code, len(others)),
+          flush=True)
+    text = simulate(workdir, "trim_code", deck(header, netlist, others, code))
+    if text is None:
+        return 1
+    try:
+        current_code, readings_code, return_loss = trim_reading.parse_log(text)
+        if current_code != current:
+            raise trim_reading.TrimReadingError("forced current %g A, then %g A" % (current, current_code))
+        readings.update(readings_code)
         trimmed = []
-        for temp in TEMPERATURES:
-            for vdd in SUPPLIES:
-                value = trim_reading.resistances(readings, current, vdd, temp, [code])[code]
-                trimmed.append((vdd, temp, value))
+        for vdd, temp in points:
+            value = trim_reading.resistances(readings, current, vdd, temp, [code])[code]
+            trimmed.append((vdd, temp, value))
         if code not in return_loss:
             raise trim_reading.TrimReadingError("missing return loss at code %d" % code)
     except trim_reading.TrimReadingError as error:

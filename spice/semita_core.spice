@@ -30,4 +30,16 @@ cw_b_rxh b_rxh VSS 20f
 cw_g_ts g_ts VSS 20f
 cw_b_ts b_ts VSS 20f
 cw_vneg VNEG VSS 50f
+
+* ANT star and pad
+* The pad is assumed 60 um x 60 um in metal 5 alone, with no lower metal under it, and each arm
+* reaches the star point through 80 um of 10 um metal 4, the star the pad through 60 um of 20 um
+* metal 5. Values are the kit's figures to substrate (metal 5 6.32 aF/um2 and 38.85 aF/um, metal 4
+* 8.42 aF/um2 and 36.68 aF/um). The wire resistance, about 0.4 ohm a branch, is left out as in the
+* extraction.
+cpad_ant ANT VSS 32f
+cstar_tx ANT VSS 13f
+cstar_rx ANT VSS 13f
+cstar_term ANT VSS 13f
+cstar_pad ANT VSS 14f
 .ends semita_core

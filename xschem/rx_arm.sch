@@ -27,10 +27,10 @@ L=0.15
 W=320
 nf=32
 mult=1
-ad=46.400
-pd=329.280
-as=49.300
-ps=349.860
+ad=52.800
+pd=330.560
+as=55.700
+ps=351.140
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -92,10 +92,10 @@ L=0.15
 W=320
 nf=32
 mult=1
-ad=46.400
-pd=329.280
-as=49.300
-ps=349.860
+ad=52.800
+pd=330.560
+as=55.700
+ps=351.140
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -157,10 +157,10 @@ L=0.15
 W=320
 nf=32
 mult=1
-ad=46.400
-pd=329.280
-as=49.300
-ps=349.860
+ad=52.800
+pd=330.560
+as=55.700
+ps=351.140
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -241,10 +241,10 @@ L=0.15
 W=200
 nf=20
 mult=1
-ad=29.000
-pd=205.800
-as=31.900
-ps=226.380
+ad=33.000
+pd=206.600
+as=35.900
+ps=227.180
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -306,10 +306,10 @@ L=0.15
 W=200
 nf=20
 mult=1
-ad=29.000
-pd=205.800
-as=31.900
-ps=226.380
+ad=33.000
+pd=206.600
+as=35.900
+ps=227.180
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -371,10 +371,10 @@ L=0.15
 W=200
 nf=20
 mult=1
-ad=29.000
-pd=205.800
-as=31.900
-ps=226.380
+ad=33.000
+pd=206.600
+as=35.900
+ps=227.180
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -550,3 +550,221 @@ spiceprefix=X}
 C {lab_pin.sym} 2160 550 0 0 {name=l236 sig_type=std_logic lab=b3_h}
 C {lab_pin.sym} 2160 610 0 0 {name=l237 sig_type=std_logic lab=VSS}
 T {body bootstrap, 160 fF a side, the body follows the RF like the gate} 2015 615 0 0 0.2 0.2 {}
+T {estimated wire loads of the series stack, scaled per um from the drawn transmit arm} -100 920 0 0 0.3 0.3 {}
+C {capa.sym} -100 1000 0 0 {name=CEDS1_s
+m=1
+value=70f}
+C {lab_pin.sym} -100 970 0 0 {name=l1000 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} -100 1030 0 0 {name=l1001 sig_type=std_logic lab=n1_s}
+T {estimate, drain-source bars, 0.22 fF/um} -85 1035 0 0 0.2 0.2 {}
+C {capa.sym} 100 1000 0 0 {name=CEDS2_s
+m=1
+value=70f}
+C {lab_pin.sym} 100 970 0 0 {name=l1002 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 100 1030 0 0 {name=l1003 sig_type=std_logic lab=n2_s}
+T {estimate, drain-source bars, 0.22 fF/um} 115 1035 0 0 0.2 0.2 {}
+C {capa.sym} 300 1000 0 0 {name=CEDS3_s
+m=1
+value=70f}
+C {lab_pin.sym} 300 970 0 0 {name=l1004 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 300 1030 0 0 {name=l1005 sig_type=std_logic lab=RX}
+T {estimate, drain-source bars, 0.22 fF/um} 315 1035 0 0 0.2 0.2 {}
+C {capa.sym} 500 1000 0 0 {name=CEGD1_s
+m=1
+value=10f}
+C {lab_pin.sym} 500 970 0 0 {name=l1006 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} 500 1030 0 0 {name=l1007 sig_type=std_logic lab=ANT}
+T {estimate, gate to drain, 0.03 fF/um} 515 1035 0 0 0.2 0.2 {}
+C {capa.sym} 700 1000 0 0 {name=CEGS1_s
+m=1
+value=10f}
+C {lab_pin.sym} 700 970 0 0 {name=l1008 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} 700 1030 0 0 {name=l1009 sig_type=std_logic lab=n1_s}
+T {estimate, gate to source, 0.03 fF/um} 715 1035 0 0 0.2 0.2 {}
+C {capa.sym} 900 1000 0 0 {name=CEGD2_s
+m=1
+value=10f}
+C {lab_pin.sym} 900 970 0 0 {name=l1010 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} 900 1030 0 0 {name=l1011 sig_type=std_logic lab=n1_s}
+T {estimate, gate to drain, 0.03 fF/um} 915 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1000 0 0 {name=CEGS2_s
+m=1
+value=10f}
+C {lab_pin.sym} 1100 970 0 0 {name=l1012 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} 1100 1030 0 0 {name=l1013 sig_type=std_logic lab=n2_s}
+T {estimate, gate to source, 0.03 fF/um} 1115 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1000 0 0 {name=CEGD3_s
+m=1
+value=10f}
+C {lab_pin.sym} 1300 970 0 0 {name=l1014 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} 1300 1030 0 0 {name=l1015 sig_type=std_logic lab=n2_s}
+T {estimate, gate to drain, 0.03 fF/um} 1315 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=CEGS3_s
+m=1
+value=10f}
+C {lab_pin.sym} 1500 970 0 0 {name=l1016 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} 1500 1030 0 0 {name=l1017 sig_type=std_logic lab=RX}
+T {estimate, gate to source, 0.03 fF/um} 1515 1035 0 0 0.2 0.2 {}
+C {capa.sym} -100 1200 0 0 {name=CEBD1_s
+m=1
+value=18f}
+C {lab_pin.sym} -100 1170 0 0 {name=l1018 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} -100 1230 0 0 {name=l1019 sig_type=std_logic lab=ANT}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} -85 1235 0 0 0.2 0.2 {}
+C {capa.sym} 100 1200 0 0 {name=CEBS1_s
+m=1
+value=18f}
+C {lab_pin.sym} 100 1170 0 0 {name=l1020 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 100 1230 0 0 {name=l1021 sig_type=std_logic lab=n1_s}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 115 1235 0 0 0.2 0.2 {}
+C {capa.sym} 300 1200 0 0 {name=CEBD2_s
+m=1
+value=18f}
+C {lab_pin.sym} 300 1170 0 0 {name=l1022 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 300 1230 0 0 {name=l1023 sig_type=std_logic lab=n1_s}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} 315 1235 0 0 0.2 0.2 {}
+C {capa.sym} 500 1200 0 0 {name=CEBS2_s
+m=1
+value=18f}
+C {lab_pin.sym} 500 1170 0 0 {name=l1024 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 500 1230 0 0 {name=l1025 sig_type=std_logic lab=n2_s}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 515 1235 0 0 0.2 0.2 {}
+C {capa.sym} 700 1200 0 0 {name=CEBD3_s
+m=1
+value=18f}
+C {lab_pin.sym} 700 1170 0 0 {name=l1026 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 700 1230 0 0 {name=l1027 sig_type=std_logic lab=n2_s}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} 715 1235 0 0 0.2 0.2 {}
+C {capa.sym} 900 1200 0 0 {name=CEBS3_s
+m=1
+value=18f}
+C {lab_pin.sym} 900 1170 0 0 {name=l1028 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 900 1230 0 0 {name=l1029 sig_type=std_logic lab=RX}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 915 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1200 0 0 {name=CEV_ANT
+m=1
+value=14f}
+C {lab_pin.sym} 1100 1170 0 0 {name=l1030 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} 1100 1230 0 0 {name=l1031 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF as on the drawn series stack} 1115 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1200 0 0 {name=CEV_n1_s
+m=1
+value=14f}
+C {lab_pin.sym} 1300 1170 0 0 {name=l1032 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 1300 1230 0 0 {name=l1033 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF as on the drawn series stack} 1315 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1200 0 0 {name=CEV_n2_s
+m=1
+value=14f}
+C {lab_pin.sym} 1500 1170 0 0 {name=l1034 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 1500 1230 0 0 {name=l1035 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF as on the drawn series stack} 1515 1235 0 0 0.2 0.2 {}
+C {capa.sym} -100 1400 0 0 {name=CEV_RX
+m=1
+value=14f}
+C {lab_pin.sym} -100 1370 0 0 {name=l1036 sig_type=std_logic lab=RX}
+C {lab_pin.sym} -100 1430 0 0 {name=l1037 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF as on the drawn series stack} -85 1435 0 0 0.2 0.2 {}
+T {estimated wire loads of the shunt stack, scaled per um from the drawn transmit arm} -100 1520 0 0 0.3 0.3 {}
+C {capa.sym} -100 1600 0 0 {name=CEDS1_h
+m=1
+value=44f}
+C {lab_pin.sym} -100 1570 0 0 {name=l1038 sig_type=std_logic lab=RX}
+C {lab_pin.sym} -100 1630 0 0 {name=l1039 sig_type=std_logic lab=n1_h}
+T {estimate, drain-source bars, 0.22 fF/um} -85 1635 0 0 0.2 0.2 {}
+C {capa.sym} 100 1600 0 0 {name=CEDS2_h
+m=1
+value=44f}
+C {lab_pin.sym} 100 1570 0 0 {name=l1040 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 100 1630 0 0 {name=l1041 sig_type=std_logic lab=n2_h}
+T {estimate, drain-source bars, 0.22 fF/um} 115 1635 0 0 0.2 0.2 {}
+C {capa.sym} 300 1600 0 0 {name=CEDS3_h
+m=1
+value=44f}
+C {lab_pin.sym} 300 1570 0 0 {name=l1042 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 300 1630 0 0 {name=l1043 sig_type=std_logic lab=VSS}
+T {estimate, drain-source bars, 0.22 fF/um} 315 1635 0 0 0.2 0.2 {}
+C {capa.sym} 500 1600 0 0 {name=CEGD1_h
+m=1
+value=6f}
+C {lab_pin.sym} 500 1570 0 0 {name=l1044 sig_type=std_logic lab=g1_h}
+C {lab_pin.sym} 500 1630 0 0 {name=l1045 sig_type=std_logic lab=RX}
+T {estimate, gate to drain, 0.03 fF/um} 515 1635 0 0 0.2 0.2 {}
+C {capa.sym} 700 1600 0 0 {name=CEGS1_h
+m=1
+value=6f}
+C {lab_pin.sym} 700 1570 0 0 {name=l1046 sig_type=std_logic lab=g1_h}
+C {lab_pin.sym} 700 1630 0 0 {name=l1047 sig_type=std_logic lab=n1_h}
+T {estimate, gate to source, 0.03 fF/um} 715 1635 0 0 0.2 0.2 {}
+C {capa.sym} 900 1600 0 0 {name=CEGD2_h
+m=1
+value=6f}
+C {lab_pin.sym} 900 1570 0 0 {name=l1048 sig_type=std_logic lab=g2_h}
+C {lab_pin.sym} 900 1630 0 0 {name=l1049 sig_type=std_logic lab=n1_h}
+T {estimate, gate to drain, 0.03 fF/um} 915 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1600 0 0 {name=CEGS2_h
+m=1
+value=6f}
+C {lab_pin.sym} 1100 1570 0 0 {name=l1050 sig_type=std_logic lab=g2_h}
+C {lab_pin.sym} 1100 1630 0 0 {name=l1051 sig_type=std_logic lab=n2_h}
+T {estimate, gate to source, 0.03 fF/um} 1115 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1600 0 0 {name=CEGD3_h
+m=1
+value=6f}
+C {lab_pin.sym} 1300 1570 0 0 {name=l1052 sig_type=std_logic lab=g3_h}
+C {lab_pin.sym} 1300 1630 0 0 {name=l1053 sig_type=std_logic lab=n2_h}
+T {estimate, gate to drain, 0.03 fF/um} 1315 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1600 0 0 {name=CEGS3_h
+m=1
+value=6f}
+C {lab_pin.sym} 1500 1570 0 0 {name=l1054 sig_type=std_logic lab=g3_h}
+C {lab_pin.sym} 1500 1630 0 0 {name=l1055 sig_type=std_logic lab=VSS}
+T {estimate, gate to source, 0.03 fF/um} 1515 1635 0 0 0.2 0.2 {}
+C {capa.sym} -100 1800 0 0 {name=CEBD1_h
+m=1
+value=13f}
+C {lab_pin.sym} -100 1770 0 0 {name=l1056 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} -100 1830 0 0 {name=l1057 sig_type=std_logic lab=RX}
+T {estimate, body to drain, 0.065 fF/um as on the drawn shunt stack} -85 1835 0 0 0.2 0.2 {}
+C {capa.sym} 100 1800 0 0 {name=CEBS1_h
+m=1
+value=13f}
+C {lab_pin.sym} 100 1770 0 0 {name=l1058 sig_type=std_logic lab=b1_h}
+C {lab_pin.sym} 100 1830 0 0 {name=l1059 sig_type=std_logic lab=n1_h}
+T {estimate, body to source, 0.065 fF/um as on the drawn shunt stack} 115 1835 0 0 0.2 0.2 {}
+C {capa.sym} 300 1800 0 0 {name=CEBD2_h
+m=1
+value=13f}
+C {lab_pin.sym} 300 1770 0 0 {name=l1060 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 300 1830 0 0 {name=l1061 sig_type=std_logic lab=n1_h}
+T {estimate, body to drain, 0.065 fF/um as on the drawn shunt stack} 315 1835 0 0 0.2 0.2 {}
+C {capa.sym} 500 1800 0 0 {name=CEBS2_h
+m=1
+value=13f}
+C {lab_pin.sym} 500 1770 0 0 {name=l1062 sig_type=std_logic lab=b2_h}
+C {lab_pin.sym} 500 1830 0 0 {name=l1063 sig_type=std_logic lab=n2_h}
+T {estimate, body to source, 0.065 fF/um as on the drawn shunt stack} 515 1835 0 0 0.2 0.2 {}
+C {capa.sym} 700 1800 0 0 {name=CEBD3_h
+m=1
+value=13f}
+C {lab_pin.sym} 700 1770 0 0 {name=l1064 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 700 1830 0 0 {name=l1065 sig_type=std_logic lab=n2_h}
+T {estimate, body to drain, 0.065 fF/um as on the drawn shunt stack} 715 1835 0 0 0.2 0.2 {}
+C {capa.sym} 900 1800 0 0 {name=CEBS3_h
+m=1
+value=13f}
+C {lab_pin.sym} 900 1770 0 0 {name=l1066 sig_type=std_logic lab=b3_h}
+C {lab_pin.sym} 900 1830 0 0 {name=l1067 sig_type=std_logic lab=VSS}
+T {estimate, body to source, 0.065 fF/um as on the drawn shunt stack} 915 1835 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1800 0 0 {name=CEV_n1_h
+m=1
+value=11f}
+C {lab_pin.sym} 1100 1770 0 0 {name=l1068 sig_type=std_logic lab=n1_h}
+C {lab_pin.sym} 1100 1830 0 0 {name=l1069 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 11 fF as on the drawn shunt stack} 1115 1835 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=CEV_n2_h
+m=1
+value=11f}
+C {lab_pin.sym} 1300 1770 0 0 {name=l1070 sig_type=std_logic lab=n2_h}
+C {lab_pin.sym} 1300 1830 0 0 {name=l1071 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 11 fF as on the drawn shunt stack} 1315 1835 0 0 0.2 0.2 {}

@@ -23,16 +23,16 @@ C {lab_pin.sym} -600 -120 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p8 lab=VSS}
 C {lab_pin.sym} -600 -80 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {series stack} -100 -120 0 0 0.4 0.4 {}
-T {W=960, about 0.7 ohm a device at tt, so the stack drifts little over supply and temperature} -100 -90 0 0 0.25 0.25 {}
+T {W=800, about 0.8 ohm a device at tt, keeps the trimmed value inside 46 to 54 ohm at 1.62 V and 85 C} -100 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1_s
 L=0.15
-W=960
-nf=96
+W=800
+nf=80
 mult=1
-ad=139.200
-pd=987.840
-as=142.100
-ps=1008.420
+ad=132.000
+pd=826.400
+as=134.900
+ps=846.980
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -76,8 +76,8 @@ C {lab_pin.sym} 300 60 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=CC1_s
 model=cap_mim_m3_1
-W=13.86
-L=13.86
+W=11.00
+L=11.00
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l42 sig_type=std_logic lab=ANT}
@@ -85,19 +85,19 @@ C {lab_pin.sym} 640 90 0 0 {name=l43 sig_type=std_logic lab=n1_s}
 T {evens the off voltage along the stack with the bootstrap caps} 655 95 0 0 0.2 0.2 {}
 C {capa.sym} 480 60 0 0 {name=CPW1_s
 m=1
-value=112f}
+value=93f}
 C {lab_pin.sym} 480 30 0 0 {name=l46 sig_type=std_logic lab=b1_s}
 C {lab_pin.sym} 480 90 0 0 {name=l47 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 930 um2 island} 495 95 0 0 0.2 0.2 {}
+T {estimate, p-well to deep n-well, 775 um2 island} 495 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M2_s
 L=0.15
-W=960
-nf=96
+W=800
+nf=80
 mult=1
-ad=139.200
-pd=987.840
-as=142.100
-ps=1008.420
+ad=132.000
+pd=826.400
+as=134.900
+ps=846.980
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -141,8 +141,8 @@ C {lab_pin.sym} 300 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 320 0 0 {name=CC2_s
 model=cap_mim_m3_1
-W=6.93
-L=6.93
+W=5.00
+L=5.00
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l71 sig_type=std_logic lab=n1_s}
@@ -150,19 +150,19 @@ C {lab_pin.sym} 640 350 0 0 {name=l72 sig_type=std_logic lab=n2_s}
 T {evens the off voltage along the stack with the bootstrap caps} 655 355 0 0 0.2 0.2 {}
 C {capa.sym} 480 320 0 0 {name=CPW2_s
 m=1
-value=112f}
+value=93f}
 C {lab_pin.sym} 480 290 0 0 {name=l75 sig_type=std_logic lab=b2_s}
 C {lab_pin.sym} 480 350 0 0 {name=l76 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 930 um2 island} 495 355 0 0 0.2 0.2 {}
+T {estimate, p-well to deep n-well, 775 um2 island} 495 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=M3_s
 L=0.15
-W=960
-nf=96
+W=800
+nf=80
 mult=1
-ad=139.200
-pd=987.840
-as=142.100
-ps=1008.420
+ad=132.000
+pd=826.400
+as=134.900
+ps=846.980
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -206,10 +206,10 @@ C {lab_pin.sym} 300 580 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {RDS 20k, holds the inner nodes at DC} 335 615 0 0 0.2 0.2 {}
 C {capa.sym} 480 580 0 0 {name=CPW3_s
 m=1
-value=112f}
+value=93f}
 C {lab_pin.sym} 480 550 0 0 {name=l100 sig_type=std_logic lab=b3_s}
 C {lab_pin.sym} 480 610 0 0 {name=l101 sig_type=std_logic lab=dnw_s}
-T {estimate, p-well to deep n-well, 930 um2 island} 495 615 0 0 0.2 0.2 {}
+T {estimate, p-well to deep n-well, 775 um2 island} 495 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -320 60 0 0 {name=RGCM_s
 W=0.35
 L=19.56
@@ -232,10 +232,10 @@ C {lab_pin.sym} -340 320 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {deep n-well tie 100k, floats the well at RF} -305 355 0 0 0.2 0.2 {}
 C {capa.sym} -320 580 0 0 {name=CDNW_s
 m=1
-value=535f}
+value=446f}
 C {lab_pin.sym} -320 550 0 0 {name=l114 sig_type=std_logic lab=dnw_s}
 C {lab_pin.sym} -320 610 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {estimate, deep n-well to substrate, 4462 um2} -305 615 0 0 0.2 0.2 {}
+T {estimate, deep n-well to substrate, 3718 um2} -305 615 0 0 0.2 0.2 {}
 T {trim bank} 1100 -120 0 0 0.4 0.4 {}
 T {one fixed branch and 15 unit cells, each its own instance so that each draws its own mismatch} 1100 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 1100 60 0 0 {name=RF0
@@ -288,10 +288,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -317,10 +317,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -346,10 +346,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -375,10 +375,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -404,10 +404,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -433,10 +433,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -462,10 +462,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -491,10 +491,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -520,10 +520,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -549,10 +549,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -578,10 +578,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -607,10 +607,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -636,10 +636,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -665,10 +665,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -694,10 +694,10 @@ L=0.15
 W=50
 nf=5
 mult=1
-ad=8.700
-pd=61.740
-as=8.700
-ps=61.740
+ad=9.700
+pd=61.940
+as=9.700
+ps=61.940
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -725,7 +725,7 @@ MF=1
 spiceprefix=X}
 C {lab_pin.sym} 960 30 0 0 {name=l287 sig_type=std_logic lab=b1_s}
 C {lab_pin.sym} 960 90 0 0 {name=l288 sig_type=std_logic lab=n1_s}
-T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 95 0 0 0.2 0.2 {}
+T {body bootstrap, 480 fF a side, the body follows the RF like the gate} 815 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 320 0 0 {name=CBD2_s
 model=cap_mim_m3_1
 W=15.49
@@ -742,21 +742,223 @@ MF=1
 spiceprefix=X}
 C {lab_pin.sym} 960 290 0 0 {name=l291 sig_type=std_logic lab=b2_s}
 C {lab_pin.sym} 960 350 0 0 {name=l292 sig_type=std_logic lab=n2_s}
-T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 580 0 0 {name=CBD3_s
-model=cap_mim_m3_1
-W=15.49
-L=15.49
-MF=1
-spiceprefix=X}
-C {lab_pin.sym} 800 550 0 0 {name=l293 sig_type=std_logic lab=b3_s}
-C {lab_pin.sym} 800 610 0 0 {name=l294 sig_type=std_logic lab=n2_s}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 580 0 0 {name=CBS3_s
-model=cap_mim_m3_1
-W=15.49
-L=15.49
-MF=1
-spiceprefix=X}
-C {lab_pin.sym} 960 550 0 0 {name=l295 sig_type=std_logic lab=b3_s}
-C {lab_pin.sym} 960 610 0 0 {name=l296 sig_type=std_logic lab=TN}
-T {body bootstrap, 480 fF a side, less than the other stacks to spare the TX loss} 815 615 0 0 0.2 0.2 {}
+T {body bootstrap, 480 fF a side, the body follows the RF like the gate} 815 355 0 0 0.2 0.2 {}
+T {no bootstrap on the device at TN, whose share of the swing CC1 and CC2 keep low} 815 615 0 0 0.2 0.2 {}
+T {estimated wire loads of the series stack, scaled per um from the drawn transmit arm} -100 920 0 0 0.3 0.3 {}
+C {capa.sym} -100 1000 0 0 {name=CEDS1_s
+m=1
+value=176f}
+C {lab_pin.sym} -100 970 0 0 {name=l1000 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} -100 1030 0 0 {name=l1001 sig_type=std_logic lab=n1_s}
+T {estimate, drain-source bars, 0.22 fF/um} -85 1035 0 0 0.2 0.2 {}
+C {capa.sym} 100 1000 0 0 {name=CEDS2_s
+m=1
+value=176f}
+C {lab_pin.sym} 100 970 0 0 {name=l1002 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 100 1030 0 0 {name=l1003 sig_type=std_logic lab=n2_s}
+T {estimate, drain-source bars, 0.22 fF/um} 115 1035 0 0 0.2 0.2 {}
+C {capa.sym} 300 1000 0 0 {name=CEDS3_s
+m=1
+value=176f}
+C {lab_pin.sym} 300 970 0 0 {name=l1004 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 300 1030 0 0 {name=l1005 sig_type=std_logic lab=TN}
+T {estimate, drain-source bars, 0.22 fF/um} 315 1035 0 0 0.2 0.2 {}
+C {capa.sym} 500 1000 0 0 {name=CEGD1_s
+m=1
+value=24f}
+C {lab_pin.sym} 500 970 0 0 {name=l1006 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} 500 1030 0 0 {name=l1007 sig_type=std_logic lab=ANT}
+T {estimate, gate to drain, 0.03 fF/um} 515 1035 0 0 0.2 0.2 {}
+C {capa.sym} 700 1000 0 0 {name=CEGS1_s
+m=1
+value=24f}
+C {lab_pin.sym} 700 970 0 0 {name=l1008 sig_type=std_logic lab=g1_s}
+C {lab_pin.sym} 700 1030 0 0 {name=l1009 sig_type=std_logic lab=n1_s}
+T {estimate, gate to source, 0.03 fF/um} 715 1035 0 0 0.2 0.2 {}
+C {capa.sym} 900 1000 0 0 {name=CEGD2_s
+m=1
+value=24f}
+C {lab_pin.sym} 900 970 0 0 {name=l1010 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} 900 1030 0 0 {name=l1011 sig_type=std_logic lab=n1_s}
+T {estimate, gate to drain, 0.03 fF/um} 915 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1000 0 0 {name=CEGS2_s
+m=1
+value=24f}
+C {lab_pin.sym} 1100 970 0 0 {name=l1012 sig_type=std_logic lab=g2_s}
+C {lab_pin.sym} 1100 1030 0 0 {name=l1013 sig_type=std_logic lab=n2_s}
+T {estimate, gate to source, 0.03 fF/um} 1115 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1000 0 0 {name=CEGD3_s
+m=1
+value=24f}
+C {lab_pin.sym} 1300 970 0 0 {name=l1014 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} 1300 1030 0 0 {name=l1015 sig_type=std_logic lab=n2_s}
+T {estimate, gate to drain, 0.03 fF/um} 1315 1035 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=CEGS3_s
+m=1
+value=24f}
+C {lab_pin.sym} 1500 970 0 0 {name=l1016 sig_type=std_logic lab=g3_s}
+C {lab_pin.sym} 1500 1030 0 0 {name=l1017 sig_type=std_logic lab=TN}
+T {estimate, gate to source, 0.03 fF/um} 1515 1035 0 0 0.2 0.2 {}
+C {capa.sym} -100 1200 0 0 {name=CEBD1_s
+m=1
+value=44f}
+C {lab_pin.sym} -100 1170 0 0 {name=l1018 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} -100 1230 0 0 {name=l1019 sig_type=std_logic lab=ANT}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} -85 1235 0 0 0.2 0.2 {}
+C {capa.sym} 100 1200 0 0 {name=CEBS1_s
+m=1
+value=44f}
+C {lab_pin.sym} 100 1170 0 0 {name=l1020 sig_type=std_logic lab=b1_s}
+C {lab_pin.sym} 100 1230 0 0 {name=l1021 sig_type=std_logic lab=n1_s}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 115 1235 0 0 0.2 0.2 {}
+C {capa.sym} 300 1200 0 0 {name=CEBD2_s
+m=1
+value=44f}
+C {lab_pin.sym} 300 1170 0 0 {name=l1022 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 300 1230 0 0 {name=l1023 sig_type=std_logic lab=n1_s}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} 315 1235 0 0 0.2 0.2 {}
+C {capa.sym} 500 1200 0 0 {name=CEBS2_s
+m=1
+value=44f}
+C {lab_pin.sym} 500 1170 0 0 {name=l1024 sig_type=std_logic lab=b2_s}
+C {lab_pin.sym} 500 1230 0 0 {name=l1025 sig_type=std_logic lab=n2_s}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 515 1235 0 0 0.2 0.2 {}
+C {capa.sym} 700 1200 0 0 {name=CEBD3_s
+m=1
+value=44f}
+C {lab_pin.sym} 700 1170 0 0 {name=l1026 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 700 1230 0 0 {name=l1027 sig_type=std_logic lab=n2_s}
+T {estimate, body to drain, 0.055 fF/um as on the drawn series stack} 715 1235 0 0 0.2 0.2 {}
+C {capa.sym} 900 1200 0 0 {name=CEBS3_s
+m=1
+value=44f}
+C {lab_pin.sym} 900 1170 0 0 {name=l1028 sig_type=std_logic lab=b3_s}
+C {lab_pin.sym} 900 1230 0 0 {name=l1029 sig_type=std_logic lab=TN}
+T {estimate, body to source, 0.055 fF/um as on the drawn series stack} 915 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1200 0 0 {name=CEV_ANT
+m=1
+value=23f}
+C {lab_pin.sym} 1100 1170 0 0 {name=l1030 sig_type=std_logic lab=ANT}
+C {lab_pin.sym} 1100 1230 0 0 {name=l1031 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF at 480 um on the drawn series stack, scaled by width} 1115 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1200 0 0 {name=CEV_n1_s
+m=1
+value=23f}
+C {lab_pin.sym} 1300 1170 0 0 {name=l1032 sig_type=std_logic lab=n1_s}
+C {lab_pin.sym} 1300 1230 0 0 {name=l1033 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF at 480 um on the drawn series stack, scaled by width} 1315 1235 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1200 0 0 {name=CEV_n2_s
+m=1
+value=23f}
+C {lab_pin.sym} 1500 1170 0 0 {name=l1034 sig_type=std_logic lab=n2_s}
+C {lab_pin.sym} 1500 1230 0 0 {name=l1035 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF at 480 um on the drawn series stack, scaled by width} 1515 1235 0 0 0.2 0.2 {}
+C {capa.sym} -100 1400 0 0 {name=CEV_TN
+m=1
+value=23f}
+C {lab_pin.sym} -100 1370 0 0 {name=l1036 sig_type=std_logic lab=TN}
+C {lab_pin.sym} -100 1430 0 0 {name=l1037 sig_type=std_logic lab=VSS}
+T {estimate, RF node to VSS, 14 fF at 480 um on the drawn series stack, scaled by width} -85 1435 0 0 0.2 0.2 {}
+T {trim bank poly, the kit's res_generic_po carries no capacitance} -100 1520 0 0 0.3 0.3 {}
+C {capa.sym} -100 1600 0 0 {name=CEP_TN
+m=1
+value=275f}
+C {lab_pin.sym} -100 1570 0 0 {name=l1038 sig_type=std_logic lab=TN}
+C {lab_pin.sym} -100 1630 0 0 {name=l1039 sig_type=std_logic lab=VSS}
+T {estimate, TN ends of the bank's poly, 18 fF a fixed and 13.5 fF a unit resistor} -85 1635 0 0 0.2 0.2 {}
+C {capa.sym} 100 1600 0 0 {name=CEP_u0_0
+m=1
+value=13.5f}
+C {lab_pin.sym} 100 1570 0 0 {name=l1040 sig_type=std_logic lab=u0_0}
+C {lab_pin.sym} 100 1630 0 0 {name=l1041 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 115 1635 0 0 0.2 0.2 {}
+C {capa.sym} 300 1600 0 0 {name=CEP_u1_0
+m=1
+value=13.5f}
+C {lab_pin.sym} 300 1570 0 0 {name=l1042 sig_type=std_logic lab=u1_0}
+C {lab_pin.sym} 300 1630 0 0 {name=l1043 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 315 1635 0 0 0.2 0.2 {}
+C {capa.sym} 500 1600 0 0 {name=CEP_u1_1
+m=1
+value=13.5f}
+C {lab_pin.sym} 500 1570 0 0 {name=l1044 sig_type=std_logic lab=u1_1}
+C {lab_pin.sym} 500 1630 0 0 {name=l1045 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 515 1635 0 0 0.2 0.2 {}
+C {capa.sym} 700 1600 0 0 {name=CEP_u2_0
+m=1
+value=13.5f}
+C {lab_pin.sym} 700 1570 0 0 {name=l1046 sig_type=std_logic lab=u2_0}
+C {lab_pin.sym} 700 1630 0 0 {name=l1047 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 715 1635 0 0 0.2 0.2 {}
+C {capa.sym} 900 1600 0 0 {name=CEP_u2_1
+m=1
+value=13.5f}
+C {lab_pin.sym} 900 1570 0 0 {name=l1048 sig_type=std_logic lab=u2_1}
+C {lab_pin.sym} 900 1630 0 0 {name=l1049 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 915 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1600 0 0 {name=CEP_u2_2
+m=1
+value=13.5f}
+C {lab_pin.sym} 1100 1570 0 0 {name=l1050 sig_type=std_logic lab=u2_2}
+C {lab_pin.sym} 1100 1630 0 0 {name=l1051 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 1115 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1600 0 0 {name=CEP_u2_3
+m=1
+value=13.5f}
+C {lab_pin.sym} 1300 1570 0 0 {name=l1052 sig_type=std_logic lab=u2_3}
+C {lab_pin.sym} 1300 1630 0 0 {name=l1053 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 1315 1635 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1600 0 0 {name=CEP_u3_0
+m=1
+value=13.5f}
+C {lab_pin.sym} 1500 1570 0 0 {name=l1054 sig_type=std_logic lab=u3_0}
+C {lab_pin.sym} 1500 1630 0 0 {name=l1055 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 1515 1635 0 0 0.2 0.2 {}
+C {capa.sym} -100 1800 0 0 {name=CEP_u3_1
+m=1
+value=13.5f}
+C {lab_pin.sym} -100 1770 0 0 {name=l1056 sig_type=std_logic lab=u3_1}
+C {lab_pin.sym} -100 1830 0 0 {name=l1057 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} -85 1835 0 0 0.2 0.2 {}
+C {capa.sym} 100 1800 0 0 {name=CEP_u3_2
+m=1
+value=13.5f}
+C {lab_pin.sym} 100 1770 0 0 {name=l1058 sig_type=std_logic lab=u3_2}
+C {lab_pin.sym} 100 1830 0 0 {name=l1059 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 115 1835 0 0 0.2 0.2 {}
+C {capa.sym} 300 1800 0 0 {name=CEP_u3_3
+m=1
+value=13.5f}
+C {lab_pin.sym} 300 1770 0 0 {name=l1060 sig_type=std_logic lab=u3_3}
+C {lab_pin.sym} 300 1830 0 0 {name=l1061 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 315 1835 0 0 0.2 0.2 {}
+C {capa.sym} 500 1800 0 0 {name=CEP_u3_4
+m=1
+value=13.5f}
+C {lab_pin.sym} 500 1770 0 0 {name=l1062 sig_type=std_logic lab=u3_4}
+C {lab_pin.sym} 500 1830 0 0 {name=l1063 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 515 1835 0 0 0.2 0.2 {}
+C {capa.sym} 700 1800 0 0 {name=CEP_u3_5
+m=1
+value=13.5f}
+C {lab_pin.sym} 700 1770 0 0 {name=l1064 sig_type=std_logic lab=u3_5}
+C {lab_pin.sym} 700 1830 0 0 {name=l1065 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 715 1835 0 0 0.2 0.2 {}
+C {capa.sym} 900 1800 0 0 {name=CEP_u3_6
+m=1
+value=13.5f}
+C {lab_pin.sym} 900 1770 0 0 {name=l1066 sig_type=std_logic lab=u3_6}
+C {lab_pin.sym} 900 1830 0 0 {name=l1067 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 915 1835 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1800 0 0 {name=CEP_u3_7
+m=1
+value=13.5f}
+C {lab_pin.sym} 1100 1770 0 0 {name=l1068 sig_type=std_logic lab=u3_7}
+C {lab_pin.sym} 1100 1830 0 0 {name=l1069 sig_type=std_logic lab=VSS}
+T {estimate, far end of the unit's poly} 1115 1835 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=CEW_TN
+m=1
+value=14f}
+C {lab_pin.sym} 1300 1770 0 0 {name=l1070 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1300 1830 0 0 {name=l1071 sig_type=std_logic lab=VSS}
+T {estimate, TN bus, 150 um of 1 um metal 2} 1315 1835 0 0 0.2 0.2 {}
