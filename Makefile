@@ -79,5 +79,10 @@ layout-png: layout
 model-record: build
 	scripts/model_record.sh
 
+# the regulator's power-up on 20 mismatch samples at ff_cold, recorded in doc/powerup_record.csv
+.PHONY: powerup-samples
+powerup-samples: netlists
+	scripts/powerup_samples.sh
+
 clean:
 	rm -rf build

@@ -17,3 +17,14 @@
 .nodeset v(xsw.xcore.xreg.pg)=0.87 v(xsw.xcore.xreg.tl)=0.24 v(xsw.xcore.xreg.nb)=0.56 v(xsw.xcore.xreg.nbr)=0.84
 .nodeset v(xsw.xcore.xreg.ps)=1.09 v(xsw.xcore.xreg.pao)=0.99 v(xsw.xcore.xreg.par)=0.58
 .nodeset v(xsw.xcore.xreg.tr)=0 v(xsw.xcore.xreg.ts)=-0.05 v(xsw.xcore.xreg.tc)=-0.21
+.nodeset v(xsw.xcore.xreg.watch)={vdd} v(xsw.xcore.xreg.fill1)={vdd} v(xsw.xcore.xreg.fill2)={vdd} v(xsw.xcore.xreg.sleep)=0 v(xsw.xcore.clk_ok)={vdd}
+.nodeset v(xsw.xcore.xreg.kick_supply)={vdd} v(xsw.xcore.xreg.ok_supply)={vdd}
+
+* hold the clock-loss detector's node high for the operating point, and let go after 1 ns
+* With CLK still, the operating point is the detector's sleep: its node drains to VSS, and the
+* reference and comparators power down. Held, the core starts with CLK_OK high, and the first
+* clock edge comes well inside the detector's timeout.
+vwatch_hold watch_hold 0 {vdd}
+swatch_hold xsw.xcore.xreg.watch watch_hold watch_hold_ctl 0 watch_hold_switch
+vwatch_hold_ctl watch_hold_ctl 0 pwl(0 1 1n 0)
+.model watch_hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)

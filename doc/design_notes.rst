@@ -212,6 +212,54 @@ Long skip cycles
    averages the rail from the end of one pump burst to the end of the last
    burst before the step, so that it always spans whole cycles.
 
+Clock-loss keeper that outran the wake
+   The first clock-loss detector held its node at VSS in sleep with a
+   0.42/1 um keeper, and the first clock edge after a stop lifted the node
+   by 25 mV only (regulator deck at tt, by hand). A 0.42/16 um keeper was
+   weak enough, but its channel put about 28 fF on the node, and a 34 fF fill
+   capacitor dumped through a 0.42/0.5 um switch lifted the node to 0.6 V,
+   under the sense threshold. The fill capacitors are now 5.5 um MIM squares
+   (about 60 fF) dumped through 0.84/0.15 um switches, so the first edge
+   takes the node near VDD faster than the keeper drains it, and CLK_OK
+   rises within 3 ns of the first edge at every corner run.
+
+Clock-loss timeout longest at ff_hot
+   With one copy of the bias diode as the drain, the timeout ran 1.60 us at
+   ss_cold and 1.94 us at ff_hot (schematic decks by hand, CLK stopped
+   high). The bias current moves only 27% between those corners, while the
+   charge to drain grows with VDD, so the high supply sets the long end. Two
+   copies of the bias diode halve the timeout, to about 1 us at every
+   corner, with margin to both ends of the 0.5 to 2 us window.
+
+Sleep in the operating point of the held benches
+   With CLK still, a stopped clock is what the operating point sees: the
+   detector's node drains to VSS and the reference powers down, so the
+   benches that start from a held rail would start asleep. Their start files
+   now hold the node at VDD through a switch that opens after 1 ns, as the
+   reservoir is held, and the first clock edge comes 125 ns later, well
+   inside the timeout.
+
+Half-decided latches in sleep
+   With CLK stopped high, the set comparator's clocked latch stayed enabled
+   with both inputs far below its range (the divider taps follow VNEG once
+   VREF is pulled to VSS), and in one run it rested half-decided, with
+   3.5 uA in each side and 5.4 uA more in the ready latch's NOR gate that it
+   drives: 12.2 uA of sleep current at tt, 1.1 uA at ss_cold and 1.7 nA at
+   ff_cold, by the state the clock stopped in. Sleep now holds all three
+   comparators in reset through their clock gates (the set and clear gates
+   take CLK_OK as an input, and the main comparator runs on a NAND of CLK
+   and CLK_OK), so no latch is left to decide in sleep.
+
+Supply step with the reference's output tied to VDD
+   Two ways to keep VREF from overshooting a supply step were tried at
+   ff_cold and ss_cold and dropped. Moving the Miller capacitor from pg to
+   VDD let the reference oscillate between 0.4 and 1.97 V. A 45 um MIM
+   square from pg to VDD, beside the Miller capacitor, cut the overshoot
+   from 1.55 V to 1.36 V, but slowed the loop, and the power-up rail then
+   overshot so far that no skip burst came before the supply step. The
+   pump's drive is now held off until the reference is ready, at power-up
+   and at every wake, and VREF still overshoots a step from 1.62 to 1.98 V.
+
 Decoder and its benches
 -----------------------
 

@@ -15,7 +15,7 @@ xls_rxh EN_RXH g_rxh b_rxh VDD VSS VNEG level_shifter
 xls_ts EN_TS g_ts b_ts VDD VSS VNEG level_shifter
 
 * negative rail
-xreg CLK VNEG pump_on RAIL_OK VDD VSS rail_regulator
+xreg CLK VNEG pump_on RAIL_OK clk_ok VDD VSS rail_regulator
 xpump CLK pump_on VNEG VDD VSS charge_pump
 
 * estimated wire loads, 200 um runs at about 0.1 fF/um

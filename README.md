@@ -116,6 +116,7 @@ make layout   # draw the transmit arm into build/layout
 make trim     # the production trim over the five corners and 20 mismatch samples, into doc/trim_record.csv
 make plots    # the datasheet's runs into build/plots and its plots into doc/plots (needs matplotlib)
 make model-record  # the model fitted at every corner, with the logic bench's sequences, into doc/model_record.csv
+make powerup-samples  # the regulator's deepest power-up rail on 20 mismatch samples at ff_cold, into doc/powerup_record.csv
 ```
 
 `make test` runs the tests of the trim reading, of the benches' measurement code, of the finger
