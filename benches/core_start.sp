@@ -14,7 +14,7 @@
 .nodeset v(xcore.xreg.pg)=0.87 v(xcore.xreg.tl)=0.24 v(xcore.xreg.nb)=0.56 v(xcore.xreg.nbr)=0.84
 .nodeset v(xcore.xreg.ps)=1.09 v(xcore.xreg.pao)=0.99 v(xcore.xreg.par)=0.58
 .nodeset v(xcore.xreg.tr)=0 v(xcore.xreg.ts)=-0.05 v(xcore.xreg.tc)=-0.21
-.nodeset v(xcore.xreg.watch)={vdd} v(xcore.xreg.fill1)={vdd} v(xcore.xreg.fill2)={vdd} v(xcore.xreg.sleep)=0 v(xcore.clk_ok)={vdd}
+.nodeset v(xcore.xreg.watch)={vdd} v(xcore.xreg.fill1)={vdd} v(xcore.xreg.fill2)={vdd} v(xcore.xreg.sleep)=0 v(CLK_OK)={vdd}
 .nodeset v(xcore.xreg.kick_supply)={vdd} v(xcore.xreg.ok_supply)={vdd}
 
 * hold the clock-loss detector's node high for the operating point, and let go after 1 ns

@@ -17,7 +17,7 @@
 .nodeset v(xsw.xcore.xreg.pg)=0.87 v(xsw.xcore.xreg.tl)=0.24 v(xsw.xcore.xreg.nb)=0.56 v(xsw.xcore.xreg.nbr)=0.84
 .nodeset v(xsw.xcore.xreg.ps)=1.09 v(xsw.xcore.xreg.pao)=0.99 v(xsw.xcore.xreg.par)=0.58
 .nodeset v(xsw.xcore.xreg.tr)=0 v(xsw.xcore.xreg.ts)=-0.05 v(xsw.xcore.xreg.tc)=-0.21
-.nodeset v(xsw.xcore.xreg.watch)={vdd} v(xsw.xcore.xreg.fill1)={vdd} v(xsw.xcore.xreg.fill2)={vdd} v(xsw.xcore.xreg.sleep)=0 v(xsw.xcore.clk_ok)={vdd}
+.nodeset v(xsw.xcore.xreg.watch)={vdd} v(xsw.xcore.xreg.fill1)={vdd} v(xsw.xcore.xreg.fill2)={vdd} v(xsw.xcore.xreg.sleep)=0 v(xsw.clk_ok)={vdd}
 .nodeset v(xsw.xcore.xreg.kick_supply)={vdd} v(xsw.xcore.xreg.ok_supply)={vdd}
 
 * hold the clock-loss detector's node high for the operating point, and let go after 1 ns
