@@ -526,7 +526,7 @@ module decoder_tb;
   // CLK held high and low in each mode, MODE moved during some stops
   task automatic clock_stops();
     logic [1:0] moved;
-    string      level;
+    string      what;
     for (int m = 0; m < 4; m++)
       for (int high = 1; high >= 0; high--) begin
         settle_into(2'(m));
@@ -534,9 +534,10 @@ module decoder_tb;
         moved = 2'(m) ^ 2'(1 + draw() % 3);
         stop_clock(high == 1, uniform(500.0, 1500.0), high == 0, moved);
         wake_into(request);
-        level = high == 1 ? "high" : "low";
-        step_done($sformatf("CLK held %s in %s%s", level, name(2'(m)),
-                            high == 0 ? $sformatf(", %s asked for during the stop", name(moved)) : ""));
+        what = high == 1 ? "high" : "low";
+        what = {"CLK held ", what, " in ", name(2'(m))};
+        if (high == 0) what = {what, ", ", name(moved), " asked for during the stop"};
+        step_done(what);
       end
 
     // a stop shorter than the timeout leaves the mode
@@ -565,17 +566,21 @@ module decoder_tb;
 
   // a stop during the change to TERM, two, three and four edges after the MODE edge
   task automatic stops_while_breaking();
+    bit    high;
+    string level;
     for (int edges = 2; edges <= 4; edges++) begin
+      high = edges != 3;
+      level = high ? "high" : "low";
       settle_into(TX);
       @(posedge clk);
       #5;
       change_mode(TERM, 0.0, 1'b0);
-      repeat (edges - 1) @(posedge clk);
-      stop_clock(edges != 3, 600.0, 1'b0, TERM);
+      repeat (high ? edges - 1 : edges) @(posedge clk);
+      stop_clock(high, 600.0, 1'b0, TERM);
       wait_clocks(8.5);
       expect_made(TERM);
       wake_into(TERM);
-      step_done($sformatf("CLK held %0d edges after MODE went from TX to TERM", edges));
+      step_done($sformatf("CLK held %s %0d edges after MODE went from TX to TERM", level, edges));
     end
   endtask
 
