@@ -34,6 +34,15 @@ rrx RX 0 50
 
 .include $ROOT/benches/switch_start.sp
 
+* hold the rail through the TX make, lift it just above the regulated band, and let go 25 ns
+* before clock edge 12
+* The make takes the rail about 90 mV up, and the burst that refills it would carry the make's
+* charge into the supply reading. Let go at -1.46 V, the rail starts a burst on the next edge as
+* every skip cycle does, and no burst runs into the held rail.
+vmake_hold make_hold 0 pwl(0 {vneg_start} 3u {vneg_start} 3.05u -1.46)
+smake_hold VNEG make_hold make_hold_ctl 0 hold_switch
+vmake_hold_ctl make_hold_ctl 0 pwl(0 1 3.1u 1 3.101u 0)
+
 * use KLU, about twice as fast as the default solver on this netlist, and gear integration
 .option klu method=gear
 
@@ -42,7 +51,7 @@ set num_threads=1
 save v(VNEG) v(VDD) i(vdd) v(xsw.xcore.pump_on) v(xsw.en_txs) v(xsw.en_txh) v(xsw.en_rxs) v(xsw.en_rxh) v(xsw.en_ts)
 * a failed operating point falls back to a 500 us transient one, in which the divider settles
 optran 1 1 1 1u 500u 0
-tran 5n 17u
+tran 5n 14u
 
 * check that the decoder holds TX at the end (pattern 10010)
 let last = length(time) - 1
@@ -53,13 +62,13 @@ if pattern ne 18
   quit 1
 end
 
-* current over one whole skip cycle, from the first pump burst after the make's recovery and the
+* current over one whole skip cycle, from the first pump burst after the rail is let go and the
 * skip after it
-* A whole cycle in TX at tt lasts about 45 us, which the gates of the decoder make too long to run.
+* A whole cycle in TX at tt lasts about 35 us, which the gates of the decoder make too long to run.
 let burst_flag = v(xsw.xcore.pump_on)
 let rail = v(VNEG)
 let supply = -i(vdd)
-let t_after = 8u
+let t_after = 3.1u
 let period = 250n
 let settle = 0.5u
 let skip_window = 5u

@@ -61,7 +61,7 @@ rrst rst_source RST_N 50
 * ISO during that stop, TX during the last
 vmode0 mode0_source 0 pwl(0 {vdd}
 + {stop2+10u} {vdd} {stop2+10u+1n} 0
-+ {stop4+1u} 0 {stop4+1u+1n} {vdd})
++ {stop3+10u} 0 {stop3+10u+1n} {vdd})
 vmode1 mode1_source 0 pwl(0 0
 + {stop2+10u} 0 {stop2+10u+1n} {vdd}
 + {stop3-62.5n-period-65n} {vdd} {stop3-62.5n-period-64n} 0
