@@ -1,7 +1,6 @@
 * start of the benches on semita_core (instance xcore) in TERM with the regulator ready
 * The shifter latches are steered to TERM and the regulator to its ready, regulating state, as
-* benches/switch_start.sp does for the core inside semita_switch. The including deck sets vneg_start
-* and runs CLK from its first 250 ns.
+* benches/switch_start.sp does for the core inside semita_switch. The including deck sets vneg_start.
 .nodeset v(xcore.g_txs)={vneg_start} v(xcore.b_txs)={vneg_start}
 .nodeset v(xcore.g_txh)={vdd} v(xcore.b_txh)=0
 .nodeset v(xcore.g_rxs)={vneg_start} v(xcore.b_rxs)={vneg_start}
@@ -19,8 +18,9 @@
 
 * hold the clock-loss detector's node high for the operating point, and let go after 1 ns
 * With CLK still, the operating point is the detector's sleep: its node drains to VSS, and the
-* reference and comparators power down. Held, the core starts with CLK_OK high, and the first
-* clock edge comes well inside the detector's timeout.
+* reference and comparators power down. Held, the core starts with CLK_OK high. A deck whose
+* clock runs from its first 250 ns keeps it high. With CLK still, the regulator sleeps about
+* 1 us after the hold lets go.
 vwatch_hold watch_hold 0 {vdd}
 swatch_hold xcore.xreg.watch watch_hold watch_hold_ctl 0 watch_hold_switch
 vwatch_hold_ctl watch_hold_ctl 0 pwl(0 1 1n 0)

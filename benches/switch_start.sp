@@ -22,8 +22,9 @@
 
 * hold the clock-loss detector's node high for the operating point, and let go after 1 ns
 * With CLK still, the operating point is the detector's sleep: its node drains to VSS, and the
-* reference and comparators power down. Held, the core starts with CLK_OK high, and the first
-* clock edge comes well inside the detector's timeout.
+* reference and comparators power down. Held, the core starts with CLK_OK high. A deck whose
+* clock runs from its first 250 ns keeps it high. With CLK still, the regulator sleeps about
+* 1 us after the hold lets go.
 vwatch_hold watch_hold 0 {vdd}
 swatch_hold xsw.xcore.xreg.watch watch_hold watch_hold_ctl 0 watch_hold_switch
 vwatch_hold_ctl watch_hold_ctl 0 pwl(0 1 1n 0)

@@ -221,7 +221,7 @@ Clock-loss keeper that outran the wake
    under the sense threshold. The fill capacitors are now 5.5 um MIM squares
    (about 60 fF) dumped through 0.84/0.15 um switches, so the first edge
    takes the node near VDD faster than the keeper drains it, and CLK_OK
-   rises within 3 ns of the first edge at every corner run.
+   rises within 5 ns of the first edge at every corner.
 
 Clock-loss timeout longest at ff_hot
    With one copy of the bias diode as the drain, the timeout ran 1.60 us at
@@ -258,7 +258,28 @@ Supply step with the reference's output tied to VDD
    from 1.55 V to 1.36 V, but slowed the loop, and the power-up rail then
    overshot so far that no skip burst came before the supply step. The
    pump's drive is now held off until the reference is ready, at power-up
-   and at every wake, and VREF still overshoots a step from 1.62 to 1.98 V.
+   and at every wake, but VREF still overshoots a step from 1.62 to 1.98 V,
+   and the regulator bench's step reaches -1.667 V at ss_cold, -1.662 V at
+   ss_hot and -1.679 V at tt (-1.614 V at ff_cold). The step stays open in
+   signoff/pending until the pump is held off through the overshoot.
+
+Clock-loss timeout after a supply step
+   With the clock stopped 8 us after the supply step's last edge, the
+   timeout ran 1.82 us at tt and 4.41 us at ss_cold: the step leaves VREF,
+   and with it the bias that drains the detector, low for about 10 us. The
+   regulator bench now stops the clock 10 us after the step and again after
+   the wake's start-up, where the timeout is 0.92 to 1.49 us over the five
+   corners. A clock that stops within about 10 us of a supply step can
+   still keep RAIL_OK set for up to about 4.4 us.
+
+RAIL_OK early at ff_cold
+   At ff_cold the regulator bench sets RAIL_OK 17.4 us after power-up,
+   while the rail reaches -1.35 V only at 19.3 us: the set comparator
+   decides "ready" with its tap still about 0.1 V above VSS. The regulator
+   before the clock-loss detector did the same (RAIL_OK at about 13.5 us
+   with the rail near -1.24 V, a run by hand of the earlier bench cut at
+   40 us), so it is not new. It is not yet traced, and the rail_at_make row
+   of the pump bench is the check that covers it.
 
 Decoder and its benches
 -----------------------
