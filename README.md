@@ -8,7 +8,8 @@ each body to its drain and source so that the bodies follow the RF as the gates 
 its gates at VDD and its bodies at VSS, and an off stack has both at the negative rail VNEG. A
 cross-coupled charge pump makes VNEG from the 4 MHz radio clock, and a rail regulator (a VBE-based
 reference, a compensated divider and clocked comparators) skips its drive to hold VNEG near -1.5 V
-and reports when the rail is ready. Five latch-type level shifters in g5v0d10v5 devices drive the
+and reports when the rail is ready. A clock-loss detector in the regulator powers it down about 1 us
+after CLK stops. Five latch-type level shifters in g5v0d10v5 devices drive the
 gate and body lines, and a small decoder changes modes break-before-make.
 
 ```
