@@ -281,6 +281,17 @@ RAIL_OK early at ff_cold
    40 us), so it is not new. It is not yet traced, and the rail_at_make row
    of the pump bench is the check that covers it.
 
+RAIL_OK chattering on two mismatch samples
+   In `make powerup-samples` at commit 599a6d7, the regulator bench failed
+   on 4 of the 20 ff_cold samples. On samples 6 and 16 the third skip burst
+   came after the supply step had begun (98.8 and 95.0 us). On samples 4
+   and 20 RAIL_OK was low at the supply step: on sample 20 (a run by hand of
+   its deck, cut at 96 us) the ready latch sets and clears again on every
+   few clock edges from 22.9 us on, with the rail at -1.52 V, the clear tap
+   at -0.22 V, rdy high and CLK_OK high all the while. The latch is cleared
+   through the clear comparator's side, whose tap is far from its
+   threshold, and the cause is not yet traced.
+
 Decoder and its benches
 -----------------------
 
