@@ -500,6 +500,51 @@ Model agreement blind to the gate lines
    through ``MODEL_PARAMS``, which replaces the fit. The new row fails on it
    and model_agreement does not.
 
+Model awake at power-up
+   The model powered up with CLK_OK high and pumped from its first CLK edge.
+   The regulator does not: its detector's node starts at VSS, so it powers
+   up asleep, and the pump waits for the reference after the first edge as
+   after any wake. At tt the model started up in 18.3 us, against 23.8 us in
+   the regulator bench (``startup_us``). The model now powers up asleep
+   unless it starts from a held rail (``+vneg_start``, as the switching run
+   does), and starts up in 24.1 us at tt.
+
+Reference start-up on a wake taken from VREF
+   The model's first default for the reference's start-up on a wake, 16.1 us,
+   was the regulator bench's VREF start-up to within 1% from 0 V. The pump
+   and RAIL_OK wait only for the reference's ready flag, which comes much
+   sooner: at tt the regulator bench set RAIL_OK 5.87 us after its wake,
+   while VREF came within 1% after 17.5 us. The model bench now runs the
+   regulator alone with its rail held at -1.52 V and the clock stopped high
+   for 2.8 us, and takes the start-up from the wake's first edge to half a
+   period before the rising edge that sets RAIL_OK again (5.75 us at tt).
+   The same run gives the clock-loss timeout, from the last rising edge to
+   CLK_OK low (1.11 us at tt).
+
+Sleep current read while the divider settled
+   The regulator's rail current in sleep was first averaged over 0.5 us,
+   1.2 us after CLK_OK fell, and read 22 nA less than awake at tt. Read
+   0.5 us later it was 33 nA less, because the divider was still settling
+   after VREF collapsed. The model bench now reads the sleeping regulator at
+   the operating point of its AC run, where the still clock puts it to
+   sleep: 56 nA at tt, against 101 nA awake before the sleep run's first
+   edge. The model's rail load in sleep is its load awake less that
+   difference.
+
+Sleep run over its time
+   The first sleep run (regulator alone, 26 us with a 2 ns step) took 33 s
+   at tt, a third of the whole model_rail bench. With a 5 ns step the
+   timeout moved by 5 ns and the start-up not at all, in 18 s, and the run
+   now ends at 20 us, 16.5 us after the wake.
+
+Clock-loss timeout after the supply step
+   The regulator bench stops its clock high 10 us after the supply step, and
+   that stop reads 0.92 us at tt and 1.49 us at ss_cold, while its stop low
+   reads 1.10 and 1.07 us. On a settled regulator the stop high reads
+   1.11 us at tt (the model bench's sleep run), and a stop low run by hand
+   on a copy of that deck reads 1.11 us too. The difference was not traced
+   further. The model takes the settled stop high.
+
 Decoder in the OpenROAD flow
 ----------------------------
 

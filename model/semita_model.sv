@@ -27,37 +27,33 @@ module semita_model (
   // parameters, the fit at tt unless a parameter file is given
   // The model bench fits every value below from block runs at its own corner and passes them
   // with +model_params=FILE, one "name value" pair a line. Stacks are txs, txh, rxs, rxh, ts.
-  real vdd           = 1.8;      // V
-  real step_ns       = 1.0;      // integration step while a line moves
-  real long_step_ns  = 25.0;     // integration step otherwise
-  real freq_hz       = 2.45e9;
-  real r_port        = 50.0;     // ohm
-  real r_bank        = 48.15;    // termination bank at the mid trim code, ohm
-  real pump_vinf     = -2.974;   // pump's open-circuit rail over its start-up, V
-  real pump_tau_us   = 29.12;    // pump output resistance times reservoir
-  real c_res_pf      = 145.4;    // reservoir
-  real i_load_ua     = 0.4365;   // rail load, the added 0.2 uA included
-  real i_leak_ua     = 0.45;     // stopped pump's current from the reservoir
-  real target_v      = -1.479;   // pumping threshold
-  real ready_set_v   = -1.404;   // RAIL_OK set below
-  real ready_clear_v = -1.099;   // RAIL_OK cleared above
-  real vneg_start    = 0.0;      // rail at power-up
-  real delay_on  [5] = '{-29.38, -12.49, -17.26, -9.16, -60.75};  // enable edge to line start, ns
-  real delay_off [5] = '{4.33, 2.83, 3.24, 2.51, 7.26};
-  real tau_on    [5] = '{84.85, 42.86, 52.66, 33.03, 158.2};      // line towards VDD, ns
-  real tau_off   [5] = '{57.77, 29.32, 35.64, 22.35, 104.5};      // line towards VNEG, ns
-  real vth       [5] = '{0.695, 0.742, 0.712, 0.784, 0.783};      // gate where the stack conducts
-  real ron       [5] = '{4.746, 9.453, 5.927, 9.444, 2.034};      // gate at VDD, ohm
-  real coff_ff   [5] = '{155.7, 433.0, 76.35, 343.7, 153.8};      // off, with the port node's load
-  real q_off_pc  [5] = '{10.19, 5.558, 6.485, 5.266, 16.07};      // into VNEG, line to VNEG
-  real q_on_pc   [5] = '{0.194, 0.158, 0.198, 0.180, 0.102};      // into VNEG, line to VDD
-
-  // sleep, not fitted
-  // The regulator's clock-loss detector and its power-down are not built yet. The timeout is the
-  // middle of the architecture's window (more than two clock periods, at most 2 us), and the
-  // reference's start-up on a wake is the regulator bench's start-up from 0 V at tt.
-  real clock_timeout_ns = 1000.0;
-  real ref_startup_us   = 16.1;
+  real vdd              = 1.8;           // V
+  real step_ns          = 1.0;           // integration step while a line moves
+  real long_step_ns     = 25.0;          // integration step otherwise
+  real freq_hz          = 2.45e9;
+  real r_port           = 50.0;          // ohm
+  real r_bank           = 47.84;         // termination bank at the mid trim code, ohm
+  real pump_vinf        = -2.974;        // pump's open-circuit rail over its start-up, V
+  real pump_tau_us      = 29.12;         // pump output resistance times reservoir
+  real c_res_pf         = 145.4;         // reservoir
+  real i_load_ua        = 0.4403;        // rail load, the added 0.2 uA included
+  real i_leak_ua        = 0.4505;        // stopped pump's current from the reservoir
+  real i_sleep_ua       = 0.3947;        // rail load with the regulator asleep, the added 0.2 uA included
+  real clock_timeout_ns = 1110;          // last CLK edge to CLK_OK low
+  real ref_startup_us   = 5.75;          // first CLK edge of a wake to the reference ready
+  real target_v         = -1.479;        // pumping threshold
+  real ready_set_v      = -1.404;        // RAIL_OK set below
+  real ready_clear_v    = -1.099;        // RAIL_OK cleared above
+  real vneg_start       = 0.0;           // rail at power-up
+  real delay_on  [5] = '{-29.38, -12.49, -18.08, -9.625, -51.19};  // enable edge to line start, ns
+  real delay_off [5] = '{4.329, 2.827, 3.246, 2.515, 6.436};
+  real tau_on    [5] = '{84.85, 42.86, 55.68, 34.83, 138.7};       // line towards VDD, ns
+  real tau_off   [5] = '{57.77, 29.32, 37.95, 23.77, 91.73};       // line towards VNEG, ns
+  real vth       [5] = '{0.6955, 0.7416, 0.7087, 0.7841, 0.7824};  // gate where the stack conducts
+  real ron       [5] = '{4.746, 9.453, 5.927, 9.444, 2.409};       // gate at VDD, ohm
+  real coff_ff   [5] = '{155.7, 576.9, 100.8, 538.1, 135.4};       // off, with the port node's load
+  real q_off_pc  [5] = '{10.19, 5.578, 6.916, 5.538, 13.72};       // into VNEG, line to VNEG
+  real q_on_pc   [5] = '{0.1919, 0.1571, 0.2088, 0.1704, -1.968};  // into VNEG, line to VDD
 
   // state
   logic [4:0] enable;
@@ -69,6 +65,7 @@ module semita_model (
   logic       pumping;
   real        last_step = 0.0;
   event       long_step_done;
+  bit         held = 1'b0;
   bit         slept = 1'b0;
   bit         clock_seen = 1'b0;
   real        last_clock = 0.0;
@@ -108,9 +105,9 @@ module semita_model (
   endfunction
 
   // read the parameter file
-  // A file must set each of the 55 fitted parameters once, so that a name lost on the way is
+  // A file must set each of the 58 fitted parameters once, so that a name lost on the way is
   // never replaced by its default.
-  localparam int FITTED = 55;
+  localparam int FITTED = 58;
 
   // Names are compared with if, not case, because Icarus takes the first item of a case on a
   // string whatever the name.
@@ -134,6 +131,9 @@ module semita_model (
     else if (name == "c_res_pf") c_res_pf = value;
     else if (name == "i_load_ua") i_load_ua = value;
     else if (name == "i_leak_ua") i_leak_ua = value;
+    else if (name == "i_sleep_ua") i_sleep_ua = value;
+    else if (name == "clock_timeout_ns") clock_timeout_ns = value;
+    else if (name == "ref_startup_us") ref_startup_us = value;
     else if (name == "target_v") target_v = value;
     else if (name == "ready_set_v") ready_set_v = value;
     else if (name == "ready_clear_v") ready_clear_v = value;
@@ -143,8 +143,6 @@ module semita_model (
       else if (name == "long_step_ns") long_step_ns = value;
       else if (name == "freq_hz") freq_hz = value;
       else if (name == "vneg_start") vneg_start = value;
-      else if (name == "clock_timeout_ns") clock_timeout_ns = value;
-      else if (name == "ref_startup_us") ref_startup_us = value;
       else begin
         fitted = 1'b1;
         split = -1;
@@ -193,7 +191,10 @@ module semita_model (
         $fatal(1, "model: %s sets %0d of the %0d fitted parameters", path, fitted_count, FITTED);
       $display("model: %0d fitted parameters from %s", fitted_count, path);
     end
-    if ($value$plusargs("vneg_start=%f", value)) vneg_start = value;
+    if ($value$plusargs("vneg_start=%f", value)) begin
+      vneg_start = value;
+      held = 1'b1;
+    end
   endtask
 
   // shifters: each line starts towards its rail one shifter delay after the enable edge
@@ -204,15 +205,19 @@ module semita_model (
   end
 
   // clock-loss detector: a still clock lowers CLK_OK after the timeout, and a CLK edge raises it
-  // CLK_OK starts high, so a clock that has not started within the timeout is a sleep. A wake
-  // starts the reference again, and the comparators wait for it. At power-up the present
-  // regulator pumps from the first edge, which the pump fit holds.
+  // The detector's node starts at VSS, so the regulator powers up asleep and its first CLK edge
+  // is a wake. A run given +vneg_start starts from a held rail, awake and with the reference
+  // ready, as the held benches do. A wake starts the reference again, and the comparators and
+  // the pump wait for it.
+  // CLK_OK starts high, where the regulator holds it low until the first edge: Verilator sees no
+  // falling edge of a flag that starts low, and the decoder would start uncleared.
   always @(clk) begin
     last_clock = $realtime;
     clock_seen = 1'b1;
-    if (clk_ok !== 1'b1) begin
-      clk_ok = 1'b1;
-      if (slept) reference_ready = $realtime + ref_startup_us * 1e3;
+    clk_ok = 1'b1;
+    if (slept) begin
+      slept = 1'b0;
+      reference_ready = $realtime + ref_startup_us * 1e3;
     end
   end
 
@@ -229,7 +234,7 @@ module semita_model (
 
   // regulator: clocked comparators for the pump and the ready flag
   always @(posedge clk)
-    if (clk_ok === 1'b1 && $realtime >= reference_ready) begin
+    if (clk_ok === 1'b1 && !slept && $realtime >= reference_ready) begin
       pump_on <= vneg > target_v;
       if (vneg < ready_set_v) rail_ok <= 1'b1;
       else if (vneg > ready_clear_v) rail_ok <= 1'b0;
@@ -251,7 +256,7 @@ module semita_model (
     // A still clock leaves the pump's core static, and its current then adds to the load. The
     // loads are leakage to VSS, so the rail decays to 0 V and no further.
     if (pumping) vneg = vneg + (pump_vinf - vneg) * (1.0 - $exp(-dt / (pump_tau_us * 1e3)));
-    vneg = vneg + (i_load_ua + (clock_running ? 0.0 : i_leak_ua)) * dt / c_res_pf * 1e-3;
+    vneg = vneg + ((clk_ok === 1'b1 ? i_load_ua : i_sleep_ua) + (clock_running ? 0.0 : i_leak_ua)) * dt / c_res_pf * 1e-3;
     if (vneg > 0.0) vneg = 0.0;
 
     // take each new drive, and its charge from the reservoir
@@ -329,9 +334,10 @@ module semita_model (
   initial begin
     load_parameters();
     vneg = vneg_start;
-    pump_on = 1'b1;
+    pump_on = 1'b0;
     rail_ok = 1'b0;
     clk_ok = 1'b1;
+    slept = !held;
     clock_running = 1'b0;
     pumping = 1'b0;
     moving = 1'b0;

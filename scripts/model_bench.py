@@ -182,9 +182,14 @@ def ac_deck(header, netlist):
               "* static rail current of a stopped pump, with its drive off and on",
               "xleak_off CLK 0 neg_off VDD 0 charge_pump", "vleak_off neg_off 0 %g" % VNEG_LINES,
               "xleak_on CLK VDD neg_on VDD 0 charge_pump", "vleak_on neg_on 0 %g" % VNEG_LINES, "",
+              "* regulator asleep, with its clock still",
+              "xsleep CLK neg_sleep pump_sleep ok_sleep clk_ok_sleep VDD 0 rail_regulator",
+              "vsleep neg_sleep 0 %g" % VNEG_LINES, "",
               ".control", "set num_threads=1", "op",
               "let leak_off = i(vleak_off)", "let leak_on = i(vleak_on)",
               "echo \"pump_static $&leak_off $&leak_on\"",
+              "let regulator_sleep = i(vsleep)", "let clk_ok_sleep = v(clk_ok_sleep)",
+              "echo \"regulator_sleep $&regulator_sleep $&clk_ok_sleep\"",
               "ac lin 1 %g %g" % (CARRIER, CARRIER)]
     for mode in modes:
         for node in ("ANT_%s" % mode, "TX_%s" % mode, "RX_%s" % mode, "x%s.xterm.tn" % mode):
@@ -205,6 +210,49 @@ def pump_deck(header, netlist):
              ".option klu method=gear", "", ".control", "set num_threads=1",
              "save v(VNEG) v(CLK)", "tran 2n 20.1u uic", "linearize", "let vneg = v(VNEG)", "let clk = v(CLK)",
              "set wr_singlescale", "set wr_vecnames", "wrdata pump.txt vneg clk", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# regulator's clock loss and wake, alone with its rail held at the line runs' rail: the clock
+# starts at 125 ns, stops high 10 ns after a rising edge, and restarts where the running clock
+# is high, so that no edge is cut short and the wake's first edge is a falling one
+SLEEP_STOP = 0.6355e-6
+SLEEP_RESTART = 3.435e-6
+SLEEP_END = 20e-6
+AWAKE_READ = (20e-9, 100e-9)
+
+
+def sleep_deck(header, netlist):
+    lines = ["semita-switch model bench, clock loss and wake of the regulator",
+             ".include %s" % header, ".include %s" % netlist, "",
+             "vdd VDD 0 {vdd}",
+             "vclk clk_unit 0 pulse(0 1 125n 1n 1n 124n 250n)",
+             "vrun run 0 pwl(0 1 %.6e 1 %.6e 0 %.6e 0 %.6e 1)"
+             % (SLEEP_STOP, SLEEP_STOP + 1e-9, SLEEP_RESTART, SLEEP_RESTART + 1e-9),
+             "bclk clk_source 0 v = v(VDD)*(v(run)*v(clk_unit) + 1 - v(run))",
+             "rclk clk_source CLK 50",
+             "vneg VNEG 0 %g" % VNEG_LINES,
+             "xreg CLK VNEG PUMP_ON RAIL_OK CLK_OK VDD 0 rail_regulator",
+             "* one kit gate input on each flag",
+             "cok RAIL_OK 0 2f", "cclk_ok CLK_OK 0 2f", "",
+             "* start awake and ready, as the core's benches do"]
+    with open(os.path.join(ROOT, "benches/core_start.sp")) as handle:
+        for line in handle:
+            if line.startswith(".nodeset") and "xcore.xreg." in line:
+                lines.append(line.rstrip("\n").replace("xcore.xreg.", "xreg."))
+    lines += ["vwatch_hold watch_hold 0 {vdd}",
+              "swatch_hold xreg.watch watch_hold watch_hold_ctl 0 watch_hold_switch",
+              "vwatch_hold_ctl watch_hold_ctl 0 pwl(0 1 1n 0)",
+              ".model watch_hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)", "",
+              ".option klu method=gear", "", ".control", "set num_threads=1",
+              "save v(CLK) v(RAIL_OK) v(CLK_OK) i(vneg)",
+              "optran 1 1 1 1u 500u 0",
+              "* a 5 ns step gives the 2 ns step's timeout and wake within 5 ns, in about half the time",
+              "tran 5n %.6e 0 5n" % SLEEP_END,
+              "linearize",
+              "let clk = v(CLK)", "let ok = v(RAIL_OK)", "let clk_ok = v(CLK_OK)", "let ineg = i(vneg)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata sleep.txt clk ok clk_ok ineg",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -416,6 +464,14 @@ def fit_pump_run(table, c_res_pf):
     return {"pump_vinf": vinf, "pump_tau_us": tau * 1e6}
 
 
+def fit_sleep_run(table, ac_text, i_load_ua):
+    """Clock-loss timeout, the reference's start-up on a wake, and the rail load in sleep."""
+    timeout, startup = model_fit.fit_sleep(table["time"], table["clk"], table["ok"], table["clk_ok"],
+                                           SLEEP_RESTART, CLOCK)
+    load = model_fit.sleep_load(ac_text, table["time"], table["ineg"], *AWAKE_READ, i_load_ua)
+    return {"clock_timeout_ns": timeout * 1e9, "ref_startup_us": startup * 1e6, "i_sleep_ua": load}
+
+
 def run_model(workdir, parameters, names):
     """Compile the model with its run tops and run the named runs: switch_tx, switch_rx, wakeup."""
     params = os.path.join(workdir, "model_params.txt")
@@ -487,6 +543,12 @@ def print_wakeup(path):
           % (stop * 1e6, (restart - stop) * 1e6, (terminated - stop) * 1e6))
     print("sleep_vneg_model_v = %.5g" % model_fit.value_at(time, wake["vneg"], restart))
     try:
+        ready = model_fit.crossing(time, wake["ok"], 0.5, restart, True)
+        print("wake_rail_ok_model_us = %.5g" % ((ready - restart) * 1e6))
+    except FitError:
+        print("model: RAIL_OK stays low after the wake")
+        print("wake_rail_ok_model_us = %.5g" % ((time[-1] - restart) * 1e6))
+    try:
         made = model_fit.crossing(time, wake["tx"], 0.5, restart, True)
     except FitError:
         print("model: TX is not made after the wake")
@@ -528,6 +590,9 @@ def fitted_parameters(header, netlist, workdir, vdd):
     run_ngspice(workdir, "pump", pump_deck(header, netlist))
     pump_table = model_fit.read_table(os.path.join(workdir, "pump.txt"), ["time", "vneg", "clk"])
     parameters.update(fit_pump_run(pump_table, parameters["c_res_pf"]))
+    run_ngspice(workdir, "sleep", sleep_deck(header, netlist))
+    sleep_table = model_fit.read_table(os.path.join(workdir, "sleep.txt"), ["time", "clk", "ok", "clk_ok", "ineg"])
+    parameters.update(fit_sleep_run(sleep_table, ac_text, parameters["i_load_ua"]))
     for name in sorted(parameters):
         print("model: %s %.5g" % (name, parameters[name]))
     return parameters

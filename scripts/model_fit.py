@@ -2,6 +2,7 @@
 """Fits of the real-number model's parameters to block runs."""
 
 import math
+import re
 
 import numpy
 
@@ -45,6 +46,22 @@ def crossing(time, values, level, after, rising):
             if at > after:
                 return at
     raise FitError("no %s crossing of %.4g after %.4g s" % ("rising" if rising else "falling", level, after))
+
+
+def last_crossing(time, values, level, before, rising):
+    """Last time before `before` where values cross level in the given direction."""
+    found = None
+    for index in range(1, len(time)):
+        if time[index - 1] >= before:
+            break
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            at = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+            if at < before:
+                found = at
+    if found is None:
+        raise FitError("no %s crossing of %.4g before %.4g s" % ("rising" if rising else "falling", level, before))
+    return found
 
 
 def value_at(time, values, at):
@@ -105,6 +122,71 @@ def fit_pump(rail, period, load, capacitance):
     tau = -period / math.log(1.0 + slope)
     drift = load * period / capacitance
     return (intercept - drift) / -slope, tau
+
+
+def fit_sleep(time, clock, ready, clock_ok, restart, period):
+    """Clock-loss timeout and the reference's start-up on a wake, from a regulator run whose clock
+    stops high and restarts at `restart`.
+
+    The ready flag rises on the falling edge after the rising edge that set it, and the reference
+    is taken as ready half a period before that rising edge.
+    """
+    time = numpy.asarray(time, dtype=float)
+    half = float(numpy.max(clock)) / 2
+    if not half > 0:
+        raise FitError("no clock in the sleep run")
+
+    # timeout from the last edge before the stop
+    last = last_crossing(time, clock, half, restart, True)
+    try:
+        falling = last_crossing(time, clock, half, restart, False)
+    except FitError:
+        falling = 0.0
+    if falling > last:
+        raise FitError("the clock stopped low at %.4g s, not high" % falling)
+    try:
+        lost = crossing(time, clock_ok, half, last, False)
+    except FitError:
+        lost = restart
+    if lost >= restart:
+        raise FitError("CLK_OK stays high over the stop")
+
+    # wake: first edge after the restart to the edge that set the ready flag
+    wake = crossing(time, clock, half, restart, False)
+    risen = crossing(time, clock_ok, half, restart, True)
+    if risen > wake + period:
+        raise FitError("CLK_OK rose %.4g s after the wake's first edge" % (risen - wake))
+    try:
+        set_at = crossing(time, ready, half, wake, True)
+    except FitError:
+        raise FitError("RAIL_OK stays low after the wake")
+    decided = last_crossing(time, clock, half, set_at, True)
+    if not decided > wake:
+        raise FitError("RAIL_OK set before the wake's first rising edge")
+    return lost - last, decided - period / 2 - wake
+
+
+def sleep_load(ac_text, time, current, start, stop, i_load_ua):
+    """Rail load in uA with the regulator asleep: the load awake, less the regulator's own rail
+    current awake between start and stop of a quiet run, plus its current asleep, which the AC
+    run's operating point prints as "regulator_sleep" with its CLK_OK, the clock still."""
+    found = re.findall(r"^regulator_sleep (\S+) (\S+)\s*$", ac_text, re.MULTILINE)
+    if len(found) != 1:
+        raise FitError("the AC run printed %d readings of the sleeping regulator" % len(found))
+    try:
+        asleep, clock_ok = float(found[0][0]), float(found[0][1])
+    except ValueError:
+        raise FitError("unreadable sleeping regulator reading: %s" % " ".join(found[0]))
+    if not (math.isfinite(asleep) and math.isfinite(clock_ok)):
+        raise FitError("the sleeping regulator's reading is not finite")
+    if abs(clock_ok) > 0.2:
+        raise FitError("the regulator of the AC run is awake, CLK_OK at %.3g V" % clock_ok)
+    time = numpy.asarray(time, dtype=float)
+    chosen = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(chosen) < 2:
+        raise FitError("no rail current from %.4g to %.4g s" % (start, stop))
+    awake = float(numpy.mean(numpy.asarray(current, dtype=float)[chosen]))
+    return i_load_ua + (asleep - awake) * 1e6
 
 
 def tap_threshold(reference, tap, rail):

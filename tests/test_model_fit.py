@@ -92,6 +92,118 @@ class Edges(unittest.TestCase):
         self.assertAlmostEqual(second - first, 250e-9, delta=1e-12)
 
 
+class Sleep(unittest.TestCase):
+    """A regulator run: clock from 125.5 ns, stopped high after the edge at 0.6255 us and started
+    again at 3.435 us, CLK_OK low 1.1 us after that edge, RAIL_OK set on the edge at 9.1255 us."""
+
+    time = numpy.arange(0, 12e-6, 1e-9)
+    stop = 0.6355e-6
+    restart = 3.435e-6
+    period = 250e-9
+
+    def waves(self, timeout=1.1e-6, ready_edge=9.1255e-6, stop_high=True):
+        time = self.time
+        phase = numpy.mod(time - 125.5e-9, self.period)
+        clock = ((phase < 125e-9) & (time > 125.5e-9)).astype(float) * 1.8
+        still = (time > self.stop) & (time <= self.restart)
+        clock[still] = 1.8 if stop_high else 0.0
+        if not stop_high:
+            clock[(time > self.stop - 135e-9) & (time <= self.restart)] = 0.0
+        last = self.stop - 10e-9 if stop_high else self.stop - 135e-9
+        lost = last + timeout
+        wake = self.restart + 65.5e-9
+        clock_ok = numpy.where((time > lost) & (time < wake + 3e-9), 0.0, 1.8)
+        ready = numpy.where((time > lost) & (time < ready_edge + 125e-9), 0.0, 1.8)
+        return time, clock, ready, clock_ok
+
+    def fit(self, *waves):
+        return model_fit.fit_sleep(*waves, self.restart, self.period)
+
+    def test_known(self):
+        print("model fit: sleep run, timeout 1.1 us, reference ready 5.5 us after the wake")
+        timeout, startup = self.fit(*self.waves())
+        self.assertAlmostEqual(timeout, 1.1e-6, delta=2e-9)
+        self.assertAlmostEqual(startup, 5.5e-6, delta=2e-9)
+
+    def test_other_values(self):
+        print("model fit: sleep run, timeout 1.8 us, reference ready 2.75 us after the wake")
+        timeout, startup = self.fit(*self.waves(timeout=1.8e-6, ready_edge=6.3755e-6))
+        self.assertAlmostEqual(timeout, 1.8e-6, delta=2e-9)
+        self.assertAlmostEqual(startup, 2.75e-6, delta=2e-9)
+
+    def test_clock_ok_stays_high(self):
+        print("model fit: a CLK_OK that never falls must fail")
+        time, clock, ready, _ = self.waves()
+        with self.assertRaisesRegex(FitError, "stays high"):
+            self.fit(time, clock, ready, numpy.full_like(time, 1.8))
+
+    def test_clock_ok_after_restart(self):
+        print("model fit: a CLK_OK that falls only after the restart must fail")
+        with self.assertRaisesRegex(FitError, "stays high"):
+            self.fit(*self.waves(timeout=3.0e-6))
+
+    def test_ready_never(self):
+        print("model fit: a RAIL_OK that stays low after the wake must fail")
+        time, clock, ready, clock_ok = self.waves()
+        ready = numpy.where(time > 2.0e-6, 0.0, ready)
+        with self.assertRaisesRegex(FitError, "stays low"):
+            self.fit(time, clock, ready, clock_ok)
+
+    def test_stopped_low(self):
+        print("model fit: a clock stopped low must fail")
+        with self.assertRaisesRegex(FitError, "stopped low"):
+            self.fit(*self.waves(stop_high=False))
+
+
+class SleepLoad(unittest.TestCase):
+    time = numpy.arange(0, 200e-9, 1e-9)
+
+    def read(self, name, awake=104e-9):
+        with open(case(name)) as handle:
+            text = handle.read()
+        current = numpy.where(self.time < 120e-9, awake, 300e-9)
+        return model_fit.sleep_load(text, self.time, current, 20e-9, 100e-9, 0.4365)
+
+    def test_known(self):
+        print("model fit: regulator at 104 nA awake and 71 nA asleep, load 0.4365 uA")
+        self.assertAlmostEqual(self.read("model_ac_sleep_known.txt"), 0.4035, delta=1e-6)
+
+    def test_more_asleep(self):
+        print("model fit: a regulator that draws more asleep raises the load")
+        self.assertAlmostEqual(self.read("model_ac_sleep_known.txt", awake=50e-9), 0.4575, delta=1e-6)
+
+    def test_garbled(self):
+        print("model fit: a sleeping regulator current with a unit must fail")
+        with self.assertRaisesRegex(FitError, "unreadable"):
+            self.read("model_ac_sleep_garbled.txt")
+
+    def test_awake(self):
+        print("model fit: a regulator left awake by the operating point must fail")
+        with self.assertRaisesRegex(FitError, "awake"):
+            self.read("model_ac_sleep_awake.txt")
+
+    def test_missing(self):
+        print("model fit: an AC run without the sleeping regulator must fail")
+        with self.assertRaisesRegex(FitError, "0 readings"):
+            self.read("model_ac_sleep_missing.txt")
+
+
+class LastCrossing(unittest.TestCase):
+    def test_last_before(self):
+        print("model fit: the last rising crossing before 1 us of a 4 MHz clock")
+        time = numpy.arange(0, 1.5e-6, 1e-9)
+        clock = (numpy.mod(time - 100.5e-9, 250e-9) < 125e-9).astype(float) * (time > 100e-9)
+        self.assertAlmostEqual(model_fit.last_crossing(time, clock, 0.5, 1e-6, True), 850.5e-9, delta=1e-12)
+        self.assertAlmostEqual(model_fit.last_crossing(time, clock, 0.5, 1e-6, False), 975.5e-9, delta=1e-12)
+
+    def test_none_before(self):
+        print("model fit: no crossing before the first edge must fail")
+        time = numpy.arange(0, 1.5e-6, 1e-9)
+        clock = (time > 500e-9).astype(float)
+        with self.assertRaises(FitError):
+            model_fit.last_crossing(time, clock, 0.5, 400e-9, True)
+
+
 class Conduction(unittest.TestCase):
     def test_threshold(self):
         print("model fit: conduction from a 0.45 V threshold")
