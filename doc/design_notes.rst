@@ -545,6 +545,20 @@ Clock-loss timeout after the supply step
    on a copy of that deck reads 1.11 us too. The difference was not traced
    further. The model takes the settled stop high.
 
+Gate-line charge taken from the regulator's sleep
+   The model bench's line run holds CLK still, and since the clock-loss
+   detector was added the core's regulator fell asleep in it about 1 us
+   after the start, inside the window of the term stack's turn-on edge. The
+   collapse of VREF poured the divider's charge into VNEG, and the fit took
+   it for the line's: ``q_on_pc_ts`` read -1.97 pC at tt and 11.9 pC at
+   ff_hot, against about 0.2 pC for the other stacks. With 11.9 pC on every
+   entry into TERM, the logic bench's resets drew the ff_hot model's rail
+   above -1.10 V, RAIL_OK cleared, and the bench counted 9 failures (in
+   Icarus and in Verilator, with the previous model as with this one). The
+   line run now keeps the detector's node at VDD through the whole run, and
+   ``q_on_pc_ts`` reads 0.13 pC at tt and 0.23 pC at ff_hot. No other
+   fit moved by more than 1.1%.
+
 Decoder in the OpenROAD flow
 ----------------------------
 

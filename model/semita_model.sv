@@ -53,7 +53,7 @@ module semita_model (
   real ron       [5] = '{4.746, 9.453, 5.927, 9.444, 2.409};       // gate at VDD, ohm
   real coff_ff   [5] = '{155.7, 576.9, 100.8, 538.1, 135.4};       // off, with the port node's load
   real q_off_pc  [5] = '{10.19, 5.578, 6.916, 5.538, 13.72};       // into VNEG, line to VNEG
-  real q_on_pc   [5] = '{0.1919, 0.1571, 0.2088, 0.1704, -1.968};  // into VNEG, line to VDD
+  real q_on_pc   [5] = '{0.194, 0.1578, 0.2088, 0.1704, 0.125};    // into VNEG, line to VDD
 
   // state
   logic [4:0] enable;

@@ -124,6 +124,11 @@ def lines_deck(header, netlist):
               "vt3 TRIM3 0 0", "vt2 TRIM2 0 {vdd}", "vt1 TRIM1 0 {vdd}", "vt0 TRIM0 0 {vdd}", "",
               "xcore ANT TX RX EN_TXS EN_TXH EN_RXS EN_RXH EN_TS TRIM3 TRIM2 TRIM1 TRIM0 CLK VNEG RAIL_OK CLK_OK VDD 0 semita_core",
               "", inline(os.path.join(ROOT, "benches/core_start.sp")), "",
+              "* keep the regulator awake with the clock still",
+              "* Asleep after its timeout, it would pour the divider's charge into VNEG over the edge",
+              "* that falls then, and that edge's charge fit would take it for the gate line's.",
+              "swatch_keep xcore.xreg.watch watch_hold watch_keep_ctl 0 watch_hold_switch",
+              "vwatch_keep_ctl watch_keep_ctl 0 1", "",
               ".option klu method=gear", "", ".control", "set num_threads=1",
               "save v(ANT) v(TX) v(RX) v(xcore.xterm.tn) i(vneg) v(xcore.pump_on) v(xcore.xreg.vref) v(xcore.xreg.tr) v(xcore.xreg.ts) v(xcore.xreg.tc) "
               + " ".join("v(%s)" % node for node in GATE_NODES.values()),
