@@ -535,7 +535,8 @@ Sleep run over its time
    The first sleep run (regulator alone, 26 us with a 2 ns step) took 33 s
    at tt, a third of the whole model_rail bench. With a 5 ns step the
    timeout moved by 5 ns and the start-up not at all, in 18 s, and the run
-   now ends at 20 us, 16.5 us after the wake.
+   now ends at 20 us, 16.5 us after the wake. In the model record it took
+   10 to 15 s a run at every corner.
 
 Clock-loss timeout after the supply step
    The regulator bench stops its clock high 10 us after the supply step, and
@@ -558,6 +559,27 @@ Gate-line charge taken from the regulator's sleep
    line run now keeps the detector's node at VDD through the whole run, and
    ``q_on_pc_ts`` reads 0.13 pC at tt and 0.23 pC at ff_hot. No other
    fit moved by more than 1.1%.
+
+Model's sleep against the regulator bench
+   The sleep fits were checked with ``signoff sim signoff/semita_switch.toml
+   regulator`` at tt and ss_cold (schematic, regulator and pump alone)
+   against the model_rail bench of ``make model-record`` at commit d6ebdf9
+   (model, fitted at each corner). The regulator bench's wake follows a 5 us
+   stop, and the model's figure for it comes from the model_rail run
+   repeated by hand with ``+sleep_us=5``. The model carries the whole core's
+   rail load through the stop, and the regulator bench only 0.2 uA, so the
+   model's rail sits higher at the wake (-1.38 V at tt) and needs a few
+   pump cycles before RAIL_OK.
+
+   ====================================  =========  =========  ===========  ===========
+   figure                                tt, bench  tt, model  ss_cold,     ss_cold,
+                                                               bench        model
+   ====================================  =========  =========  ===========  ===========
+   first CLK edge to VNEG at -1.35 V     23.76 us   24.13 us   33.76 us     36.37 us
+   clock-loss timeout, CLK stopped high  0.92 us    1.11 us    1.49 us      1.16 us
+   clock-loss timeout, CLK stopped low   1.10 us               1.07 us
+   wake to RAIL_OK set, 5 us stop        5.87 us    7.00 us    9.62 us      10.00 us
+   ====================================  =========  =========  ===========  ===========
 
 Decoder in the OpenROAD flow
 ----------------------------
