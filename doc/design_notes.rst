@@ -532,6 +532,87 @@ Model agreement blind to the gate lines
    through ``MODEL_PARAMS``, which replaces the fit. The new row fails on it
    and model_agreement does not.
 
+Model awake at power-up
+   The model powered up with CLK_OK high and pumped from its first CLK edge.
+   The regulator does not: its detector's node starts at VSS, so it powers
+   up asleep, and the pump waits for the reference after the first edge as
+   after any wake. At tt the model started up in 18.3 us, against 23.8 us in
+   the regulator bench (``startup_us``). The model now powers up asleep
+   unless it starts from a held rail (``+vneg_start``, as the switching run
+   does), and starts up in 24.1 us at tt.
+
+Reference start-up on a wake taken from VREF
+   The model's first default for the reference's start-up on a wake, 16.1 us,
+   was the regulator bench's VREF start-up to within 1% from 0 V. The pump
+   and RAIL_OK wait only for the reference's ready flag, which comes much
+   sooner: at tt the regulator bench set RAIL_OK 5.87 us after its wake,
+   while VREF came within 1% after 17.5 us. The model bench now runs the
+   regulator alone with its rail held at -1.52 V and the clock stopped high
+   for 2.8 us, and takes the start-up from the wake's first edge to half a
+   period before the rising edge that sets RAIL_OK again (5.75 us at tt).
+   The same run gives the clock-loss timeout, from the last rising edge to
+   CLK_OK low (1.11 us at tt).
+
+Sleep current read while the divider settled
+   The regulator's rail current in sleep was first averaged over 0.5 us,
+   1.2 us after CLK_OK fell, and read 22 nA less than awake at tt. Read
+   0.5 us later it was 33 nA less, because the divider was still settling
+   after VREF collapsed. The model bench now reads the sleeping regulator at
+   the operating point of its AC run, where the still clock puts it to
+   sleep: 56 nA at tt, against 101 nA awake before the sleep run's first
+   edge. The model's rail load in sleep is its load awake less that
+   difference.
+
+Sleep run over its time
+   The first sleep run (regulator alone, 26 us with a 2 ns step) took 33 s
+   at tt, a third of the whole model_rail bench. With a 5 ns step the
+   timeout moved by 5 ns and the start-up not at all, in 18 s, and the run
+   now ends at 20 us, 16.5 us after the wake. In the model record it took
+   10 to 15 s a run at every corner.
+
+Clock-loss timeout after the supply step
+   The regulator bench stops its clock high 10 us after the supply step, and
+   that stop reads 0.92 us at tt and 1.49 us at ss_cold, while its stop low
+   reads 1.10 and 1.07 us. On a settled regulator the stop high reads
+   1.11 us at tt (the model bench's sleep run), and a stop low run by hand
+   on a copy of that deck reads 1.11 us too. The difference was not traced
+   further. The model takes the settled stop high.
+
+Gate-line charge taken from the regulator's sleep
+   The model bench's line run holds CLK still, and since the clock-loss
+   detector was added the core's regulator fell asleep in it about 1 us
+   after the start, inside the window of the term stack's turn-on edge. The
+   collapse of VREF poured the divider's charge into VNEG, and the fit took
+   it for the line's: ``q_on_pc_ts`` read -1.97 pC at tt and 11.9 pC at
+   ff_hot, against about 0.2 pC for the other stacks. With 11.9 pC on every
+   entry into TERM, the logic bench's resets drew the ff_hot model's rail
+   above -1.10 V, RAIL_OK cleared, and the bench counted 9 failures (in
+   Icarus and in Verilator, with the previous model as with this one). The
+   line run now keeps the detector's node at VDD through the whole run, and
+   ``q_on_pc_ts`` reads 0.13 pC at tt and 0.23 pC at ff_hot. No other
+   fit moved by more than 1.1%.
+
+Model's sleep against the regulator bench
+   The sleep fits were checked with ``signoff sim signoff/semita_switch.toml
+   regulator`` at tt and ss_cold (schematic, regulator and pump alone)
+   against the model_rail bench of ``make model-record`` at commit d6ebdf9
+   (model, fitted at each corner). The regulator bench's wake follows a 5 us
+   stop, and the model's figure for it comes from the model_rail run
+   repeated by hand with ``+sleep_us=5``. The model carries the whole core's
+   rail load through the stop, and the regulator bench only 0.2 uA, so the
+   model's rail sits higher at the wake (-1.38 V at tt) and needs a few
+   pump cycles before RAIL_OK.
+
+   ====================================  =========  =========  ===========  ===========
+   figure                                tt, bench  tt, model  ss_cold,     ss_cold,
+                                                               bench        model
+   ====================================  =========  =========  ===========  ===========
+   first CLK edge to VNEG at -1.35 V     23.76 us   24.13 us   33.76 us     36.37 us
+   clock-loss timeout, CLK stopped high  0.92 us    1.11 us    1.49 us      1.16 us
+   clock-loss timeout, CLK stopped low   1.10 us               1.07 us
+   wake to RAIL_OK set, 5 us stop        5.87 us    7.00 us    9.62 us      10.00 us
+   ====================================  =========  =========  ===========  ===========
+
 Decoder in the OpenROAD flow
 ----------------------------
 
