@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := tx_arm rx_arm term_arm level_shifter charge_pump rail_regulator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := rf_small harmonics stress trim shifter regulator rail pump idd function switching switching_rx
+BENCHES := rf_small harmonics stress trim shifter regulator rail pump idd function switching
 
 .PHONY: all build netlists decoder tt test check trim clean
 all: build tt

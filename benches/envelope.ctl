@@ -10,11 +10,12 @@ let spacing = (time[last] - time[0])/last
 
 * check the nodes, the step and the transition list
 * A failed let leaves ready at zero, so a missing node stops the measurement here. The
-* transition vectors need two entries or more, because ngspice cannot index a scalar.
+* transition vectors need two entries or more, because ngspice cannot index a scalar. The
+* hold is either one value for every burst or one entry per transition.
 let ready = 0
-let ready = (length(v(ANT)) eq count) & (length(v(RX)) eq count) & (abs(16*carrier*spacing - 1) lt 1e-3) & (length(mode_time) gt 1) & (length(make_time) eq length(mode_time)) & (length(into_rx) eq length(mode_time))
+let ready = (length(v(ANT)) eq count) & (length(v(RX)) eq count) & (abs(16*carrier*spacing - 1) lt 1e-3) & (length(mode_time) gt 1) & (length(make_time) eq length(mode_time)) & (length(into_rx) eq length(mode_time)) & ((length(hold) eq 1) | (length(hold) eq length(mode_time)))
 if ready eq 0
-  echo "error: envelope needs v(ANT), v(RX), a tran step of a sixteenth of a carrier period and two or more transitions, each with a mode_time, make_time and into_rx entry"
+  echo "error: envelope needs v(ANT), v(RX), a tran step of a sixteenth of a carrier period and two or more transitions, each with a mode_time, make_time and into_rx entry, and one hold or a hold for each"
 end
 
 if ready
@@ -48,7 +49,11 @@ if ready
       let t_mode = mode_time[pass]
       let t_make = make_time[pass]
       let t_from = t_make - lead
-      let t_end = t_make + hold
+      if length(hold) eq 1
+        let t_end = t_make + hold
+      else
+        let t_end = t_make + hold[pass]
+      end
       if into_rx[pass]
         let env = env_rx
       else
@@ -104,6 +109,9 @@ if ready
       let start_ratio = mean(env*lead_in)/mean(lead_in)/final
       echo "transition $name: final envelope $&final V, envelope before make $&start_ratio of final"
       echo "t_switch_us = $&t_switch"
+      if into_rx[pass]
+        echo "t_switch_rx_us = $&t_switch"
+      end
       if t_switch gt worst
         let worst = t_switch
       end

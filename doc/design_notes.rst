@@ -395,6 +395,45 @@ Switching bench over its CPU budget
    Coarser breakpoint trains and KLU brought it to about 5.3 minutes, with the
    switching times unchanged to 0.02 ns.
 
+Two switching decks for one instance
+   The into-TX and into-RX decks simulated the same semita_switch from the
+   same held rail, at 841 and 862 run-seconds over the five corners in CI.
+   They are now one deck, benches/switching.sp, which walks TERM, TX, RX, TX,
+   ISO, TX, ISO, RX, TERM and RX with the MODE edges eight clocks apart. The
+   TX carrier is gated around the three makes into TX and the ANT carrier
+   around the three makes into RX, each with its former hold (350 and
+   300 ns), so benches/envelope.ctl takes either one hold or one for each
+   transition. Every time is printed under ``t_switch_us``, and the into-RX
+   times again under ``t_switch_rx_us`` for the switching_time_rx row.
+
+   The walk as far as ISO to TX is that of the former into-TX deck, and its
+   three times agree to 0.11 ns at tt and ss_hot. TERM to RX now starts from
+   a TERM that MODE asks for, after eight transitions rather than from reset,
+   and the run ends on a shallower rail (VNEG -1.400 V at tt, against
+   -1.447 V in the former into-RX deck). It is 1.2 ns faster at tt (1.3109
+   against 1.3121 us) and 0.9 ns faster at ss_hot. TX to RX and ISO to RX
+   moved by 0.4 ns or less.
+
+   The merge saves little CPU, because the carrier bursts hold the step at
+   about a tenth of a carrier period and take nearly nine tenths of the work.
+   Only one operating point and the idle clocks of one walk are saved, since
+   all six bursts remain. The counts below are ngspice's transient
+   iterations, which do not depend on the load of the machine.
+
+   ===========================================  =========  =========
+   run                                          tt         ss_hot
+   ===========================================  =========  =========
+   former into-TX deck                          162,975    155,686
+   former into-RX deck                          145,316    132,009
+   merged deck                                  302,823    283,186
+   merged deck, both carriers at 0 V            36,410
+   merged deck, carrier lead 30 ns                         243,134
+   ===========================================  =========  =========
+
+   A carrier lead of 30 ns in place of 100 ns gave every time within 0.5 ns
+   at ss_hot. It is not in the deck, because the lead is part of the
+   measurement that the datasheet and its plots describe.
+
 Control-language traps
    ``compose ... values 5n -1n`` reads the -1n as a subtraction, so such
    vectors are built with ``let``. ``>`` and ``<`` inside ``let`` are

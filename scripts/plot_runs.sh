@@ -28,7 +28,7 @@ run() {
 
 run rf_sweep rf_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 run harmonics harmonics --corner tt,ss_hot --at pin_dbm=0,2,4,6,8,10,12
-run switching switching switching_rx --corner tt,ss_hot
+run switching switching --corner tt,ss_hot
 run pump pump --corner tt,ss_cold,ff_hot
 run rail rail_trace --corner tt,ss_hot,ff_cold
 

@@ -110,7 +110,7 @@ def switching(runs, out):
     figure, panes = plt.subplots(2, 2, figsize=(7, 5), sharey=True)
     folders = []
     cases = (("switching", "rx-tx", "RX to TX, envelope at ANT"),
-             ("switching_rx", "tx-rx", "TX to RX, envelope at RX"))
+             ("switching", "tx-rx", "TX to RX, envelope at RX"))
     for column, (bench, transition, label) in enumerate(cases):
         whole, zoom = panes[0][column], panes[1][column]
         for corner in ("tt", "ss_hot"):
@@ -148,7 +148,7 @@ def switching(runs, out):
     for row in panes:
         row[0].set_ylabel("2.45 GHz envelope / final")
     commit, view = stamp(root, folders)
-    figure.suptitle(f"switching and switching_rx, 0 dBm carrier from 100 ns before the make edge\n"
+    figure.suptitle(f"switching, 0 dBm carrier from 100 ns before the make edge\n"
                     f"{view}, commit {commit}", fontsize=8)
     figure.tight_layout()
     save(figure, out, "switching.png")

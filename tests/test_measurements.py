@@ -114,8 +114,8 @@ class MeasurementCase(unittest.TestCase):
                 self.assertAlmostEqual(run.values(name)[mode], decibels(gain), delta=GAIN_TOLERANCE_DB)
             self.assertAlmostEqual(run.values("term_ohm")[mode], termination, delta=1e-3 * termination)
 
-    def assert_times(self, run, expected):
-        measured = run.values("t_switch_us")
+    def assert_times(self, run, expected, name="t_switch_us"):
+        measured = run.values(name)
         self.assertEqual(len(measured), len(expected), run.output)
         for value, target in zip(measured, expected):
             self.assertAlmostEqual(value, target, delta=TIME_TOLERANCE_US)
@@ -127,12 +127,14 @@ class Envelope(MeasurementCase):
         print(f"envelope: rise 20 ns after make with 40 ns time constant, expect {expected:.5f} us twice")
         run = self.run_good("envelope_rise.sp")
         self.assert_times(run, [expected, expected])
+        self.assert_times(run, [expected], "t_switch_rx_us")
 
     def test_single(self):
         expected = switching_us(100e-9, 1.1e-6, 20e-9, 40e-9)
         print(f"envelope: one transition with its entries given twice, expect {expected:.5f} us once")
         run = self.run_good("envelope_single.sp")
         self.assert_times(run, [expected])
+        self.assert_times(run, [], "t_switch_rx_us")
 
     def test_single_unequal(self):
         print("envelope: one transition named for two unequal entries must fail")
@@ -150,6 +152,7 @@ class Envelope(MeasurementCase):
         print(f"envelope: fast TX then slow RX, expect {fast:.5f} and {slow:.5f} us, worst {slow:.5f}")
         run = self.run_good("envelope_order_ab.sp")
         self.assert_times(run, [fast, slow])
+        self.assert_times(run, [slow], "t_switch_rx_us")
         self.assertAlmostEqual(run.worst, slow, delta=TIME_TOLERANCE_US)
 
     def test_slow_then_fast(self):
@@ -158,6 +161,16 @@ class Envelope(MeasurementCase):
         print(f"envelope: slow RX then fast TX, expect {slow:.5f} and {fast:.5f} us, worst {slow:.5f}")
         run = self.run_good("envelope_order_ba.sp")
         self.assert_times(run, [slow, fast])
+        self.assert_times(run, [slow], "t_switch_rx_us")
+        self.assertAlmostEqual(run.worst, slow, delta=TIME_TOLERANCE_US)
+
+    def test_hold_each(self):
+        slow = switching_us(100e-9, 1.1e-6, 20e-9, 40e-9)
+        fast = switching_us(1.6e-6, 2.6e-6, 20e-9, 30e-9)
+        print(f"envelope: holds of 600 and 300 ns, expect {slow:.5f} and {fast:.5f} us, RX {fast:.5f} us")
+        run = self.run_good("envelope_hold_each.sp")
+        self.assert_times(run, [slow, fast])
+        self.assert_times(run, [fast], "t_switch_rx_us")
         self.assertAlmostEqual(run.worst, slow, delta=TIME_TOLERANCE_US)
 
 
@@ -193,6 +206,13 @@ class BadEnvelope(MeasurementCase):
         print(f"envelope: a burst past the end of the run must fail, the first still reads {expected:.5f} us")
         run = self.run_bad("envelope_late_burst.sp", "term-rx carrier burst runs outside")
         self.assert_times(run, [expected])
+        self.assert_times(run, [], "t_switch_rx_us")
+
+    def test_hold_count(self):
+        print("envelope: three holds for two transitions must fail")
+        run = self.run_bad("envelope_hold_count.sp", "one hold or a hold for each")
+        self.assert_times(run, [])
+        self.assert_times(run, [], "t_switch_rx_us")
 
 
 # series TX, series RX and termination resistances of TERM, TX, RX and ISO
