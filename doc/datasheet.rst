@@ -163,9 +163,10 @@ not simulated on the transistors. The logic bench checks every make on its
 exact edge, the seventh included, and by the edge count that case ends below
 1.9 us.
 
-RST_N forces TERM at once. When you release it, the decoder makes the mode
-that MODE asks for on the same edges as above, counted from the rising edge
-of RST_N.
+RST_N forces TERM at once. Its release, and the rise of CLK_OK after a wake,
+pass through a two-flop synchroniser, so the decoder makes the mode that MODE
+asks for two edges later than above, on the seventh rising CLK edge after the
+rising edge of RST_N.
 
 Power-up
    Keep CLK running from power-up. VNEG starts at 0 V, and the decoder holds
@@ -177,15 +178,69 @@ Power-up
    Curves). VNEG is then at -1.367 V or deeper at every corner. Allow 40 us
    from the first CLK edge before you transmit.
 
-Stopped clock
-   CLK must keep running in every mode, TERM included, because the pump
-   holds VNEG and the decoder makes each mode on clock edges. If CLK stops,
-   VNEG decays. A stopped pump alone draws 0.45 uA from VNEG at tt and
-   5.0 uA at ff_hot (the model bench's stopped-pump run, schematic), so at
-   85 C the rail can pass -1.10 V within about 10 us. The decoder changes
-   nothing while the clock is stopped. When the clock restarts with VNEG above about
-   -1.10 V, the decoder holds TERM until the rail is ready again, as after
-   power-up.
+Sleep
+-----
+
+To put the macro to sleep, stop CLK, high or low, in any mode. A clock-loss
+detector in the regulator (a MIM node topped up on every CLK edge and drained
+by a current taken from the reference's bias) lowers CLK_OK once CLK has been
+still for more than two clock periods and at most 2 us. CLK_OK forces the
+decoder to TERM at once, as RST_N does, clears RAIL_OK, stops the pump and
+powers the reference and comparators down. The termination is then on ANT,
+whatever MODE asks and whatever the decoder was doing when the clock stopped,
+and VNEG decays slowly towards 0 V. The shifter latches hold their states as
+the rail decays.
+
+To wake the macro, start CLK again. CLK_OK rises within a few nanoseconds of
+the first edge, the reference starts, the pump runs once the reference reports
+that it has started, and the decoder holds TERM until the regulator sets
+RAIL_OK again on a fresh crossing of about -1.40 V. The mode that MODE asks
+for is then made on the seventh edge after RAIL_OK. You may change MODE while
+the clock is stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Bench, view
+   * - Clock-loss timeout, CLK stopped high or low (us)
+     - 0.92
+     - 0.92, 1.10
+     - 1.49
+     - regulator, schematic
+   * - Sleep current, CLK stopped, rail decayed (uA)
+     - 0.000
+     - 0.0014
+     - 0.32
+     - sleep, schematic and extracted TX arm
+   * - Wake, first CLK edge to the make (us)
+     - 5.1
+     - 7.1
+     - 16.8
+     - sleep, schematic and extracted TX arm
+   * - Termination on ANT 3 us into a stop (ohm)
+     - 46.2
+     - 49.8
+     - 55.2
+     - sleep, schematic term arm
+
+The figures come from ``signoff sim`` runs of the regulator bench at the five
+corners and of the sleep bench at tt, ss_cold and ff_hot, on the design
+before the whole CI run. The sleep current is the VDD current averaged over
+10 us near the end of a 300 us stop, with the rail at about -1.0 V and 0.2 uA
+added on VNEG as a resistor. Its limit of 0.1 uA holds at tt. At ff_hot the
+leakage of the whole macro reaches 0.32 uA.
+
+Note that a wake does not yet meet the rail that the plan asks for at the
+make edge. The reference overshoots for about 10 us after it starts, and the
+ready comparator reads its tap against it, so RAIL_OK can be set before the
+rail has reached -1.40 V. The sleep bench measures VNEG at the make after a
+wake at -1.21 to -1.29 V (rows wake_rail and wake_rail_after, open in
+signoff/pending). Allow 40 us after you restart CLK before you transmit.
 
 Production trim
 ---------------

@@ -725,3 +725,46 @@ Function bench slowed by the flow's netlist, again
    ss_hot and ff_hot in about 118 s a run, but at ff_cold RX was not made by
    its probe window (RX gain -38.7 dB), so the bench keeps the trapezoidal
    rule with ``trtol=1``.
+
+Function bench from power-up over its time
+   Started from a supply ramp with every node at 0 V, the function bench
+   waits about 28 us at tt and 40 us at ss_cold for RAIL_OK before its first
+   probe, and the gate netlist costs about 12 s of CPU for each simulated
+   microsecond (7,064 time points and 153 s for the first 12 us at tt,
+   against 17 s with the decoder RTL through d_cosim on the same deck). The
+   decoder's 718 devices are about four fifths of the circuit's MOSFETs. KLU
+   saved about 10%, a larger maximum step nothing, because the clock and pump
+   edges set the step. The default trtol halved the time points, but at
+   ff_hot the regulator's ready latch fell between two probes with the rail
+   at -1.5 V (RAIL_OK low at the TERM probe), so the bench keeps ``trtol=1``
+   with KLU, and its runs are allowed 60 minutes.
+
+Sleep bench on the gate netlist
+   The sleep bench stops CLK four times and waits up to 25 us after each
+   restart, about 105 us of clocked simulation. With the gate netlist that
+   is about 20 minutes a run, so it runs the decoder RTL through d_cosim, as
+   the pump and switching benches do (6 to 9 minutes a run on a loaded
+   machine). The gate netlist's forced TERM on a low CLK_OK is shown by the
+   function bench, which starts with the clock still, so CLK_OK holds the
+   decoder in reset until the first edges.
+
+Idd bench burst carried the make
+   With the reset synchroniser the decoder makes TX on the seventh edge after
+   reset, 2.1 us into the idd bench, and the burst that refilled the make's
+   90 mV droop ended at 5.1 us. The next burst came 35 us later, after the
+   end of the run, so the supply measurement found no burst after 8 us. Taking
+   the refill burst instead would count the make's charge in the skip cycle.
+   The bench now holds the rail through the make, lifts it to -1.46 V, just
+   above the regulated band, and lets it go 25 ns before a clock edge: the
+   first burst is a regulation burst, and the run is 14 us instead of 17 us.
+   The supply reads 2.01 uA at tt.
+
+Make after a wake above the ready level
+   In the sleep bench at tt, after a 300 us stop that let the rail decay to
+   -1.04 V, VREF rose to 1.505 V 2 us after the pump was let go, fell to
+   1.165 V and settled at 1.25 V about 10 us later. RAIL_OK was set with the
+   rail at -1.29 V and VREF at 1.36 V, because the ready comparator reads its
+   tap against VREF. The decoder made RX 7 edges later with VNEG at -1.24 V,
+   and the rail rose to -1.22 V after the make (rows wake_rail and
+   wake_rail_after, -1.30 and -1.25 V). At ff_hot, after a 1 us stop that
+   the detector counted as a clock loss, TX was not made again within 25 us.

@@ -7,7 +7,9 @@ case. The table gives the fix and the test or run that now covers it. A
 second reading of the plan added findings C1 to C4. C1 to C3 were checked by
 the shortest simulation that shows each one, and C4 by reading the ports and
 the decoder. The review of the first cut added R7 to R15, and X1 is the
-crossed-corner run that the specification's ranges call for.
+crossed-corner run that the specification's ranges call for. The review of
+the whole built design added R16 to R24, and the review of the plan for sleep
+and the low-band throw R25 to R29.
 
 Figures named "full run" come from ``signoff run signoff/semita_switch.toml``
 on the last design change (ready latch without holding capacitors, switching
@@ -230,3 +232,110 @@ repeats them.
      - Crossed corners document: every row met at all four crossings.
        signoff/semita_switch_crossed.toml keeps the passive crossings as
        rows in CI on the short benches. Closed.
+
+   * - R16
+     - CLK stopped from 60 to 220 us at tt: VNEG decayed from -1.514 to
+       -1.198 V with RAIL_OK still high, and a TX asked for in the stop was
+       made near -1.23 V.
+     - high
+     - A clock-loss detector in the regulator clears RAIL_OK, stops the pump
+       and powers the reference and comparators down; the flag needs a
+       fresh crossing.
+     - Regulator bench rows clock_loss_timeout and regulator_sleep_state;
+       sleep bench rows wake_rail and wake_rail_after. The detector and the
+       forced TERM work; the make after a wake comes at -1.21 to -1.29 V
+       (schematic) because RAIL_OK is set while VREF overshoots. Open, in
+       signoff/pending.
+   * - R17
+     - The schematic rx and term arms carried no wire loads, and the trim
+       bank's poly, the ANT star and the pad were not estimated.
+     - high
+     - Loads per um from the drawn transmit arm in both schematics, the
+       bank's poly at 0.1 fF/um2, the star and a 60 um pad in semita_core;
+       the term stack narrowed to 800 um, with bootstrap on its two devices
+       at the ANT end.
+     - rf_small and trim at five corners with the loads. Closed.
+   * - R18
+     - The isolation figure was labelled with the extracted transmit arm,
+       though the schematic rx arm sets it.
+     - medium
+     - Each figure names the view of the block that sets it.
+     - README and datasheet tables. Closed.
+   * - R19
+     - The stress bench looked at one load phase.
+     - medium
+     - Eight phases of the 3:1 load in one deck.
+     - Rows stress_gate_drain and stress_body_drain over eight phases.
+       Closed.
+   * - R20
+     - Gate-line time constants four times too large passed the model
+       agreement row (15.4% error).
+     - high
+     - Own row model_make_agreement on the make-edge-to-90% part alone.
+     - Row model_make_agreement; the recorded run with the time constants
+       four times too large gives 286% there against 18.5% on
+       switch_error_pct (design notes). Closed.
+   * - R21
+     - No bench started the whole macro from 0 V and reached every mode.
+     - medium
+     - The function bench starts from a supply ramp with no held state and
+       walks TERM, TX, RX and ISO with the routed decoder; the power-up rail
+       on 20 samples at ff_cold is a make target.
+     - Rows function and function_typical; ``make powerup-samples`` into
+       doc/powerup_record.csv. Closed, with four failed samples recorded
+       there.
+   * - R22
+     - A supply dip drove the regulator the wrong way, and a step inside the
+       range was never run.
+     - medium
+     - The pump waits for the reference's ready flag at power-up and on
+       every wake; a window on the reference through a supply step is not
+       built yet.
+     - Rows regulator_supply_step and regulator_supply_step_ready. Open, in
+       signoff/pending.
+   * - R23
+     - A 25 dB termination return loss needs at most 0.146 pF on ANT, and an
+       RC network cannot cancel a capacitance.
+     - medium
+     - None within the kit's models.
+     - Stretch row termination_return_loss, printed as missed with its best
+       figure; analysis in the README. Closed as out of reach.
+   * - R24
+     - The README contradicted the design notes on the idd bench.
+     - low
+     - README from the CI run's idd log.
+     - Row supply_current. Closed.
+   * - R25
+     - A stopped clock left the macro in its last mode, unterminated.
+     - high
+     - A low CLK_OK forces TERM asynchronously, as RST_N does, with a
+       synchronised release.
+     - Sleep bench row sleep_falls_to_term (three stops, every corner);
+       logic bench cases with CLK held in each mode. Closed.
+   * - R26
+     - The lb arm costs twice the loss booked for it.
+     - medium
+     - At least 0.1 dB recovered before the lb arm lands (0.175 dB at
+       ss_hot, design notes).
+     - rf_small at ss_hot with every estimated load; closed with the
+       low-band throw, which is not built yet.
+   * - R27
+     - A clock-loss detector timed by leakage cannot hold its timeout.
+     - medium
+     - A designed drain current from the reference's bias.
+     - Row clock_loss_timeout, CLK stopped high and low at every corner;
+       planted fault detector_drained_by_leakage. Closed.
+   * - R28
+     - The function row would pass with two modes wrong.
+     - medium
+     - modes_ok counts the four steps that the row names.
+     - function bench; the low band's own row comes with the low-band
+       throw, which is not built yet.
+   * - R29
+     - CI no longer fits in 30 minutes.
+     - medium
+     - One switching deck for both ports, the sleep bench without a
+       carrier, and the trim bench's other points read on the chosen code
+       alone.
+     - README CPU table from a whole CI run. Open: the run-seconds grew
+       with the function bench from power-up and the sleep bench.

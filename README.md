@@ -143,21 +143,27 @@ list.
 | TX | RF in | from the power amplifier, 50 ohm |
 | RX | RF out | to the low-noise amplifier, 50 ohm |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
-| CLK | in | 4 MHz radio clock for the decoder, the pump and the regulator |
+| CLK | in | 4 MHz radio clock for the decoder, the pump and the regulator; may stop in any mode, and the macro then sleeps in TERM |
 | RST_N | in | asynchronous reset, active low, forces TERM |
 | MODE[1:0] | in | 00 TERM, 01 TX, 10 RX, 11 ISO, asynchronous to CLK; the two bits must change within 400 ns of each other |
 | TRIM[3:0] | in | termination code, static, set by the production trim |
 | VNEG | out | regulated negative rail, about -1.5 V, brought out for test only |
-| (internal) RAIL_OK | regulator to decoder | VNEG ready: set below about -1.40 V, cleared above about -1.10 V, read on the clock |
+| (internal) RAIL_OK | regulator to decoder | VNEG ready: set below about -1.40 V, cleared above about -1.10 V, read on the clock; cleared when CLK stops |
+| (internal) CLK_OK | regulator to decoder | CLK running: low after CLK has been still for more than two periods and at most 2 us; low forces TERM at once, as RST_N does |
 
-CLK must keep running in every mode, TERM included, because the decoder makes each mode on clock
-edges and the pump holds VNEG. After a MODE change the decoder breaks to ISO at once and makes the new
-mode only when the synchronised mode has held on three clocks in a row: on the fifth rising CLK edge
-after the change when both bits are caught on the same edge, the sixth when they are caught on
-adjacent edges, and no later than the seventh with the bits 400 ns apart. No other mode appears in
-between. After power-up, or after the clock was stopped long enough for VNEG to decay, the decoder
-holds TERM, whatever MODE asks, until the regulator reports the rail ready: the pump bench makes TX
-17 to 37 us after the first clock edge (ff_hot and ss_cold), with VNEG at -1.367 V or deeper.
+After a MODE change the decoder breaks to ISO at once and makes the new mode only when the
+synchronised mode has held on three clocks in a row: on the fifth rising CLK edge after the change
+when both bits are caught on the same edge, the sixth when they are caught on adjacent edges, and no
+later than the seventh with the bits 400 ns apart. No other mode appears in between. The release of
+RST_N and the rise of CLK_OK pass through a two-flop synchroniser, so after either the mode is made
+on the seventh edge. After power-up, and after every wake, the decoder holds TERM, whatever MODE asks,
+until the regulator reports the rail ready on a fresh crossing.
+
+When CLK stops, high or low, in any mode, the clock-loss detector in the regulator lowers CLK_OK
+within 0.9 to 1.5 us (regulator bench, schematic, five corners). The decoder goes to TERM at once, the
+regulator clears RAIL_OK, stops the pump and powers its reference and comparators down, and the macro
+draws 1.4 nA at tt with the rail decayed (sleep bench). When CLK starts again, the reference starts,
+the pump refills VNEG and the decoder makes the mode that MODE asks for once RAIL_OK is set again.
 
 | mode | tx series | tx shunt | rx series | rx shunt | term series |
 |---|---|---|---|---|---|
