@@ -18,7 +18,7 @@ semita-switch sleep on a stopped clock, decoder RTL through d_cosim, no carrier
 * stops: TX for 1 us (high), TX until the rail decays (low), RX two edges after MODE goes to TERM
 * for 100 us (high), ISO for 5 us (low); each restart is followed by a wake window
 * Each stop begins and ends in the middle of a clock half, so the clock holds its level.
-.param wake = 25u
+.param wake = 40u
 .param stop1 = {mid_high(16)}
 .param length1 = 1u
 .param stop2 = {stop1 + length1 + wake + 125n}
