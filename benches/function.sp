@@ -16,8 +16,9 @@ semita-switch function from power-up, every mode through the gate-level decoder
 .param cycle = 1.75u
 .param settle = 1.54u
 
-* first probe after the rail is reported ready at every corner
-.param walk = 45u
+* first probe after the rail is reported ready
+* Parts at 1.62 V are ready last, about 42 us into the run at ss_cold against 30 us at tt.
+.param walk = {vdd < 1.7 ? 45u : 36u}
 .csparam walk = {walk}
 
 * TX probe of mode k (TERM, TX, RX, ISO), then its ANT probe

@@ -737,7 +737,7 @@ Function bench from power-up over its time
    edges set the step. The default trtol halved the time points, but at
    ff_hot the regulator's ready latch fell between two probes with the rail
    at -1.5 V (RAIL_OK low at the TERM probe), so the bench keeps ``trtol=1``
-   with KLU, and its runs are allowed 60 minutes.
+   with KLU, and its runs are allowed 75 minutes. The first probe comes 36 us into the run, 45 us for parts at 1.62 V.
 
 Sleep bench on the gate netlist
    The sleep bench stops CLK four times and waits up to 25 us after each
