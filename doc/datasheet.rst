@@ -285,6 +285,11 @@ every other block from its schematic. "Schematic" means that the bench holds
 no transmit arm. A limit marked (own) is the project's, and one marked
 (stretch) is reported and gates nothing.
 
+Note that this table predates the estimated wire loads of the receive and
+termination arms, the narrower termination stack, the eight-phase stress
+bench and sleep. The README's results table gives the worst figure of every
+row for the present circuits, each with the view of the block that sets it.
+
 The RF benches hold VNEG at -1.35 V, the least negative rail that the
 negative rail row allows, and drive and load every port with 50 ohm.
 
@@ -558,7 +563,7 @@ clock edge, finds VNEG above its threshold. A steady load discharges it, and
 each gate line that moves takes its charge from it. RAIL_OK is set below the
 set threshold and cleared above the clear threshold on each clock edge.
 
-The model bench (``model``, scripts/model_bench.py) fits the 54 parameters at
+The model bench (``model``, scripts/model_bench.py) fits the 58 parameters at
 each corner from short runs of the blocks through the netlist that sign-off
 hands it, and then runs the model's two mode changes and one transition on
 the transistors. Its short companion, ``model_rail``, makes the same fit and

@@ -768,3 +768,17 @@ Make after a wake above the ready level
    and the rail rose to -1.22 V after the make (rows wake_rail and
    wake_rail_after, -1.30 and -1.25 V). At ff_hot, after a 1 us stop that
    the detector counted as a clock loss, TX was not made again within 25 us.
+
+RAIL_OK cleared for one clock at ff_cold
+   In the switching bench at ff_cold the regulator's ready latch cleared
+   RAIL_OK at the rising CLK edge of 11.88 us and set it again one clock
+   later, with VNEG at -1.47 V and VREF at 1.26 V, far from the -1.10 V
+   clear level. The bench then stops, because its check wants RAIL_OK high
+   from the first MODE edge on. The run with a 2 ns maximum step cleared it
+   twice (8.63 and 10.13 us), and the run with xtrtol 7 instead of 10 not at
+   all, so the decision is marginal, not an artefact of a coarse step. The
+   gate lines move on the same rising edges on which the clear comparator
+   decides, through the compensated divider's coupling to its tap. The
+   comparators now take their clock through a gate with CLK_OK, which the
+   regulator without the detector did not have. Not traced further; both
+   switching rows stand in signoff/pending for ff_cold.

@@ -31,63 +31,81 @@ gate and body lines, and a small decoder changes modes break-before-make.
 ## Results
 
 Every figure is the worst over the five corners of the sign-off (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row names its corner, from the CI run of `signoff run
-signoff/semita_switch.toml` at commit f641b8f, which has the model, the decoder's benches and its
-flow. The runs are deterministic, and CI repeats them. The transmit arm is simulated from its
-extracted layout (capacitance only) in every bench, and every other block from its schematic. The
-function and idd benches simulate the decoder's routed netlist from the flow. Rows marked "own" are
-the project's, in signoff/semita_switch.toml, and the rest are the specification's.
+ff_hot) unless the row names its corner. The figures come from a whole `.ci/run` in a fresh clone of
+commit 5ed5fa9 (`signoff run signoff/semita_switch.toml`), which was stopped after its sleep bench,
+and whose circuits are those of this commit; the sleep bench's ff corners come from `signoff sim`
+of the same circuits. The runs are deterministic. The transmit arm is simulated from its extracted
+layout (capacitance only) in every bench, and every other block from its schematic, so the view
+column names the block that sets each figure. The function and idd benches simulate the decoder's
+routed netlist from the flow, and the switching, pump and sleep benches its RTL through d_cosim.
+Rows marked "own" are the project's, in signoff/semita_switch.toml, and the rest are the
+specification's.
 
-| row | limit | worst | where | view | status |
+| row | limit | worst | where | view of the block that sets it | status |
 |---|---|---|---|---|---|
-| TX insertion loss, 2.45 GHz | at most 1.5 dB | 1.06 dB | ss_hot | extracted TX arm | met |
-| TX to RX isolation, TX on | at least 25 dB | 37.8 dB | ss_hot | extracted TX arm | met |
-| second harmonic, +10 dBm | at most -45 dBc | -76.4 dBc | ss_hot | extracted TX arm | met |
-| third harmonic, +10 dBm (stretch) | at most -55 dBc | -76.0 dBc | ss_hot | extracted TX arm | met |
-| termination after trim, nine supply and temperature points | 46 to 54 ohm | 46.88 to 52.88 ohm | ff_cold | extracted TX arm | met |
-| the same, 20 mismatch samples at tt | 46 to 54 ohm | 46.71 to 52.89 ohm | tt | extracted TX arm | met |
-| termination before trim (stretch, reported) | 46 to 54 ohm | 42.0 to 55.8 ohm | ff_cold | extracted TX arm | missed |
-| return loss after trim (stretch) | at least 25 dB | 11.3 dB | ff_cold | extracted TX arm | missed |
-| switching time into TX, MODE edge to 90% envelope | at most 2 us | 1.62 us | ss_hot | extracted TX arm | met |
-| switching time into RX (own) | at most 2 us | 1.33 us | ss_hot | extracted TX arm | met |
-| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.490 V | ff_cold | extracted TX arm | met |
-| VNEG start-up to -1.35 V | at most 100 us | 30.4 us | ss_cold | extracted TX arm | met |
-| supply current, TX mode | at most 10 uA | 1.80 uA | tt | extracted TX arm | met |
-| modes right, TERM, TX, RX, ISO | 4 | 4 | every corner | extracted TX arm | met |
-| off-device gate-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.911 V | ff_hot | extracted TX arm | met |
-| off-device body-drain voltage, VNEG -1.65 V, 3:1 (own) | at most 1.95 V | 1.918 V | ff_cold | extracted TX arm | met |
-| settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.475 to -1.485 V | ff, 1.62 V, 85 C | extracted TX arm | met |
-| deepest instantaneous rail, corners / 20 samples / power-up (own) | at least -1.65 V | -1.507 / -1.534 / -1.560 V | ff_hot / ff_cold / ff_cold | extracted TX arm | met |
-| rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.345 / -1.320 V | ff_cold / ff, 1.62 V, 85 C | extracted TX arm | met |
-| rail at the TX make edge after power-up (own) | at most -1.30 V | -1.367 V | ss_hot | extracted TX arm | met |
-| reference start-up from 0 V (own) | at most 50 us | 16.9 us | ss_cold | schematic | met |
-| regulator current, tt (own) | at most 0.8 uA | 0.68 uA | tt | schematic | met |
+| TX insertion loss, 2.45 GHz | at most 1.5 dB | 1.185 dB | ss_hot | extracted TX arm, schematic rx and term arms on ANT | met |
+| TX to RX isolation, TX on | at least 25 dB | 35.8 dB | ss_hot | schematic rx arm | met |
+| second harmonic, +10 dBm | at most -45 dBc | -75.9 dBc | ss_hot | extracted TX arm | met |
+| third harmonic, +10 dBm (stretch) | at most -55 dBc | -76.1 dBc | ss_hot | extracted TX arm | met |
+| termination after trim, nine supply and temperature points | 46 to 54 ohm | 47.10 to 53.45 ohm | ff / ss | schematic term arm | met |
+| the same, 20 mismatch samples at tt | 46 to 54 ohm | 47.02 to 53.43 ohm | tt | schematic term arm | met |
+| termination before trim (stretch, reported) | 46 to 54 ohm | 42.4 to 56.2 ohm | ff / ss | schematic term arm | missed |
+| return loss after trim (stretch) | at least 25 dB | 8.1 dB | ff_cold | schematic term arm and every load on ANT | missed |
+| switching time into TX and into RX, MODE edge to 90% envelope | at most 2 us | 1.616 us | ss_hot | extracted TX arm, schematic shifters | met at four corners, ff_cold in signoff/pending |
+| switching time into RX (own) | at most 2 us | 1.336 us | ss_hot | schematic rx arm | met at four corners, ff_cold in signoff/pending |
+| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.451 V | ff_hot | schematic pump and regulator | met |
+| VNEG start-up to -1.35 V | at most 100 us | 35.3 us | ss_cold | schematic pump and regulator | met |
+| supply current, TX mode | at most 10 uA | 2.01 uA | tt | every block, routed decoder | met |
+| modes right from power-up, TERM, TX, RX, ISO | 4 | 4 | every corner | every block, routed decoder | met |
+| off-device gate-drain voltage, VNEG -1.65 V, 3:1 at eight phases (own) | at most 1.95 V | 1.932 V | ss_cold | schematic term arm | met |
+| off-device body-drain voltage, the same (own) | at most 1.95 V | 1.937 V | ss_cold | schematic term arm | met |
+| settled rail in TERM, every corner and ss and ff at both supply ends (own) | -1.65 to -1.35 V | -1.461 to -1.488 V | ff 1.62 V 85 C / ss 1.98 V -20 C | schematic regulator | met |
+| deepest instantaneous rail, corners / 20 samples (own) | at least -1.65 V | -1.521 / -1.532 V | ss 1.98 V 85 C / ff_cold | schematic regulator | met |
+| rail after leaving TERM, corners / 20 samples (own) | at most -1.25 V | -1.347 / -1.331 V | ff 1.62 V 85 C, both | schematic regulator | met |
+| rail at the TX make edge after power-up (own) | at most -1.30 V | -1.381 V | ss_hot | schematic regulator | met |
+| reference start-up from 0 V (own) | at most 50 us | 20.2 us | ss_hot | schematic regulator | met |
+| regulator current, tt (own) | at most 0.8 uA | 0.751 uA | tt | schematic regulator | met |
+| clock-loss timeout, CLK stopped high and low (own) | 0.5 to 2 us | 0.94 to 1.49 us | ff_hot / ss_cold | schematic regulator | met |
+| regulator asleep after each stop, sleep current at tt (own) | 4 stops; at most 5 nA | 4; 2.45 nA | every corner; tt | schematic regulator | met |
+| deepest rail over a supply step 1.98 to 1.62 V and back (own) | at least -1.65 V | -1.667 V | ss_cold | schematic regulator | missed, in signoff/pending |
+| RAIL_OK held over the supply step (own) | 1 | 0 | ff_hot | schematic regulator | missed, in signoff/pending |
+| termination on ANT 3 us into each of three stops (own) | 3 | 3 | every corner | schematic term arm, RTL decoder | met |
+| sleep current, CLK stopped, rail decayed, tt (own) | at most 0.1 uA | 0.0014 uA | tt | every block | met |
+| the same at every corner (own, stretch) | at most 0.1 uA | 0.32 uA | ff_hot | every block | missed |
+| rail at the make after a wake (own) | at most -1.30 V | -1.03 V | ss_hot | schematic regulator | missed, in signoff/pending |
+| highest rail after that make (own) | at most -1.25 V | -1.02 V | ss_hot | schematic regulator | missed, in signoff/pending |
+| wake time, first edge to the make (own) | at most 100 us | 16.8 us | ss_cold | schematic regulator | met |
+| modes right at the end of the wake windows (own) | 3 | 2 | ff_hot | schematic regulator | missed, in signoff/pending |
 | level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
 | level shifter delay (own) | at most 50 ns | 8.0 ns | ss_hot | schematic | met |
 | transmit arm alone, insertion loss (signoff/tx_arm.toml) | at most 1.5 dB | 0.65 dB | ss_hot | extracted | met |
-| model against transistors, RX to TX switching time | within 25% | 0.36% | ff_hot | model and extracted TX arm | met |
-| model's switching time into TX / into RX (own) | at most 2 us | 1.367 / 1.329 us | ss_hot | model | met |
-| model's VNEG start-up (own) | at most 100 us | 26.6 us | ss_cold | model | met |
+| model against transistors, RX to TX switching time | within 25% | 0.43% | ff_hot | model and extracted TX arm | met |
+| model against transistors, make edge to 90% envelope (own) | within 25% | 10.0% | ff_hot | model and extracted TX arm | met |
+| model's switching time into TX / into RX (own) | at most 2 us | 1.368 / 1.335 us | ss_hot | model | met |
 | decoder logic bench, failed checks (Icarus, Verilator) | 0 | 0, 0 | no corner | RTL and model | met |
 | decoder outputs unknown after reset, Icarus | 0 | 0 | no corner | RTL | met |
 | decoder flow, routing and antenna violations | 0 | 0 | no corner | routed netlist | met |
-| decoder flow, worst slack at slow / fast corner, 5% derate | at least 0 ns | 0.699 / 0.183 ns | flow corners | routed netlist | met |
+| decoder flow, worst slack at slow / fast corner, 5% derate | at least 0 ns | 0.319 / 0.153 ns | flow corners | routed netlist | met |
 
-At the rail that the rail_after_term row allows (-1.25 V), rf_small and harmonics were run once
-outside CI on copies of their decks: 1.06 dB loss and 37.8 dB isolation at ss_hot, H2 -76.8 dBc and
-H3 -75.9 dBc. The crossed corners (ss with 1.98 V and -20 C, ff with 1.62 V and 85 C, and each MOS
-corner with the other passive corner) are recorded in doc/crossings.rst; the passive crossings stay in
-CI as signoff/semita_switch_crossed.toml. The regulator draws 0.85 to 0.99 uA at 85 C (the crossings,
-and `signoff sim` of the regulator bench at the five corners: 0.99 uA at ff_hot), over the 0.8 uA that
-its typical row sets. The insertion loss at ss_hot (1.06 dB) is over the 1.0 dB budget of the plan,
-inside the specification's 1.5 dB. The TERM to TX droop (125 to 135 mV from the settled rail in the rail bench) is over
-the plan's 0.1 V budget, inside the rail_after_term row.
+The loss and isolation carry the estimated loads of the rx and term arms (per um from the drawn
+transmit arm), the trim bank's poly capacitance and the ANT star and a 60 um pad (85 fF). With them
+the loss at ss_hot read 1.360 dB; a term stack narrowed from 960 to 800 um, with bootstrap on its
+two devices at the ANT end only, brings it to 1.185 dB, 0.175 dB recovered for the low-band arm to
+come (design notes). The termination's return loss is out of reach: 25 dB at 2.45 GHz needs at most
+0.146 pF on ANT, the node carries about 0.7 pF (off series stacks, the on term stack and its wells,
+the bank's poly, the star and the pad), and a resistor-capacitor network cannot cancel a capacitance,
+so the row needs an inductor, which the kit does not model. Its best figure is 8.1 dB (ff_cold).
 
-The datasheet (doc/datasheet.rst) gives these figures with minimum, typical and maximum over the
-corners, the real-number model and its agreement with the transistors, the decoder's verification
-and flow, and the curves of `make plots`. Every part of the specification is built and every row is
-met, so `signoff/pending` lists no open item. The two stretch rows of the termination are missed
-(above), and signoff prints them without gating on them.
+The idd bench makes TX with the routed decoder (its log shows the enables in TX at the end), holds
+the rail through the make, lets it go at -1.46 V and takes the pump's first burst and the skip after
+it: 2.01 uA at tt, over a 57 us cycle. The supply-step rows, the wake rows and one wake pattern at
+ff_hot are open, with their analysis in signoff/pending and doc/design_notes.rst: a reference that
+overshoots after it starts, read by the ready comparator. At ff_cold the switching bench found
+RAIL_OK low for one clock with the rail at -1.47 V (design notes), so that corner of both switching
+rows is open too.
+
+The datasheet (doc/datasheet.rst) gives the model, the decoder's verification and flow, sleep, and
+the curves of `make plots`. The low-band throw is not built yet and stands in `signoff/pending`.
 
 ## Real-number model and decoder
 
@@ -95,7 +113,7 @@ model/semita_model.sv models the five gate lines (shifter delay and line time co
 stack's on resistance above its threshold and its off capacitance, the port gains at 2.45 GHz with
 50 ohm ports, and the negative rail (pump into the reservoir, the regulator's clocked thresholds,
 the charge that each moving gate line draws). `semita_switch_model` joins it to the decoder RTL. The
-model bench (`scripts/model_bench.py`) fits its 54 parameters at each corner from short block runs,
+model bench (`scripts/model_bench.py`) fits its 58 parameters at each corner from short block runs,
 runs the model, and runs one RX to TX transition on the transistors to compare switching times.
 `make model-record` fits it at every corner and runs the logic bench's mode sequences on each fit,
 into doc/model_record.csv, failures included.
