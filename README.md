@@ -277,14 +277,14 @@ violations and the worst of setup and hold slack at each corner. It does not rer
 | figure | limit | value |
 |---|---|---|
 | violations (routing DRC, antenna, unrouted nets) | at most 0 | 0 |
-| slack_slow_ns | at least 0 | 0.699 ns (hold, synchroniser) |
-| slack_fast_ns | at least 0 | 0.183 ns (hold, synchroniser) |
+| slack_slow_ns | at least 0 | 0.319 ns (removal, reset synchroniser to the state register) |
+| slack_fast_ns | at least 0 | 0.153 ns |
 
 The figures come from `signoff sim signoff/semita_switch.toml flow` on the routed design of one
-`make build`. With this netlist the function bench still decodes every mode, but the idd bench ends
-in ISO at tt and measures no supply current (doc/design_notes.rst). The flow took 81 to 94 s in eight runs on this machine (`make build` from an empty build folder
-102 s) and gives 63 cells: 15
-registers, 37 gates, 10 buffers at the ports and on the reset net, and one clock buffer.
+`make build`, and the CI run repeats them. The decoder gives 69 cells: 17 registers (the reset
+synchroniser's two included), 40 gates, one tie cell, 10 buffers at the ports and on the reset net,
+and one clock buffer. CLK_OK is constrained as asynchronous, as RST_N is. The idd bench makes TX
+with this netlist and reads 2.01 uA at tt.
 
 ## Layout
 
