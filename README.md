@@ -195,50 +195,39 @@ the pump refills VNEG and the decoder makes the mode that MODE asks for once RAI
 Each bench is a plain ngspice deck in `benches/`, except the trim, the model, the logic and the flow
 benches, which are commands (`scripts/trim.py`, `scripts/model_bench.py`, `scripts/logic_bench.sh`,
 `scripts/flow_figures.py`). The seconds are wall-clock seconds of each run inside one whole
-`.ci/run` (a fresh clone of commit f641b8f with an empty HOME, eight runs at a time on an eight-core
-machine), read from the times of each run's files. The logic and flow benches simulate no corner,
-but signoff runs them once for each corner.
+`.ci/run` (a fresh clone of commit 5437c47 with an empty HOME, eight runs at a time on an eight-core
+machine), read from the times of each run's files. During the switching and function runs three more
+ngspice runs shared the machine, so those two are about a third longer than in a run alone. The logic
+and flow benches simulate no corner, but signoff runs them once for each corner.
 
 | bench | instance | prints | runs | seconds a run, mean / longest | run-seconds |
 |---|---|---|---|---|---|
-| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 5 | 5 / 12 | 23 |
-| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 5 | 93 / 101 | 467 |
-| stress | semita_core, +10 dBm into 3:1, VNEG -1.65 V | vgd_max_v, vbd_max_v | 5 | 51 / 53 | 253 |
-| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 25 | 48 / 77 | 1188 |
-| shifter | one level shifter into the term stack's lines, VNEG -1.65 V | flips_ok, delay_ns | 25 | 1 / 2 | 36 |
-| regulator | rail_regulator and charge_pump, supply from 0 V | ref_startup_us, vneg_v, vneg_min_v, vneg_max_v, skip_period_us, ireg_ua | 5 | 113 / 117 | 567 |
-| rail | semita_core, DC ports, TERM for 62 us, one TERM to TX step | vneg_v, vneg_min_v, vneg_max_v, vneg_exit_v | 9 | 71 / 81 | 640 |
-| rail_step | the same, step 10 us in | vneg_min_v, vneg_max_v, vneg_exit_v | 40 | 18 / 26 | 733 |
-| switching | semita_switch, decoder RTL through d_cosim, into TX | t_switch_us | 5 | 168 / 178 | 841 |
-| switching_rx | the same, into RX | t_switch_us | 5 | 172 / 179 | 862 |
-| pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 126 / 132 | 632 |
-| idd | semita_switch, decoder's routed netlist, TX | idd_ua | 1 | 179 / 179 | 179 |
-| function | semita_switch, decoder's routed netlist, 245 MHz probes | modes_ok | 5 | 193 / 267 | 965 |
-| model | block runs, the model, and semita_switch with the decoder RTL, RX to TX | switch_error_pct, t_switch_model_us, t_switch_rx_model_us, t_switch_us | 5 | 149 / 290 | 746 |
-| model_rail | block runs and the model's wake-up | startup_model_us, wakeup_model_us, make_model_us, droop_model_mv | 5 | 68 / 161 | 342 |
-| logic | decoder and model in Icarus and Verilator, reset test in Icarus | failures, reset_unknowns | 5 | 31 / 32 | 154 |
-| flow | the routed decoder, one Liberty corner at a time | violations, slack_slow_ns, slack_fast_ns | 5 | 3 / 3 | 14 |
+| rf_small | semita_core, enables static, VNEG -1.35 V | il_tx_db, iso_tx_rx_db | 5 | 5 / 17 | 25 |
+| harmonics | semita_core, +10 dBm, VNEG -1.35 V | h2_dbc, h3_dbc | 5 | 142 / 145 | 711 |
+| stress | semita_core, +10 dBm into 3:1 at eight phases, VNEG -1.65 V | vgd_max_v, vbd_max_v | 5 | 56 / 101 | 282 |
+| trim | semita_core, TERM, DC reading with no port on ANT | r_trimmed_ohm (nine points), r_untrimmed_ohm, return_loss_db, code_step_ohm | 25 | 69 / 75 | 1730 |
+| shifter | one level shifter into the term stack's lines, VNEG -1.65 V | flips_ok, delay_ns | 25 | 2 / 2 | 38 |
+| regulator | rail_regulator and charge_pump from 0 V, supply step, clock stops, wake | ref_startup_us, vneg_v, ireg_ua, clock_loss_timeout_us, isleep_na, vneg_step_min_v and more | 5 | 227 / 246 | 1136 |
+| rail | semita_core, DC ports, TERM for 62 us, one TERM to TX step | vneg_v, vneg_min_v, vneg_max_v, vneg_exit_v | 9 | 120 / 154 | 1081 |
+| rail_step | the same, step 10 us in | vneg_min_v, vneg_max_v, vneg_exit_v | 40 | 29 / 44 | 1177 |
+| switching | semita_switch, decoder RTL through d_cosim, into TX and into RX | t_switch_us, t_switch_rx_us | 5 | 683 / 717 | 3413 |
+| pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 270 / 318 | 1348 |
+| idd | semita_switch, decoder's routed netlist, TX | idd_ua | 1 | 227 / 227 | 227 |
+| function | semita_switch, decoder's routed netlist, from 0 V, 245 MHz probes | modes_ok, ready_us, vneg_make_v | 5 | 1029 / 1164 | 5144 |
+| sleep | semita_switch, decoder RTL, no carrier, four clock stops | term_stops, sleep_ua, wake_us, vneg_wake_v, vneg_after_wake_v, wake_modes_ok | 5 | SLEEP_MEAN / SLEEP_LONG | SLEEP_SUM |
+| model | block runs, the model, and semita_switch with the decoder RTL, RX to TX | switch_error_pct, make_error_pct, t_switch_model_us, t_switch_rx_model_us | 5 | 324 / 573 | 1618 |
+| model_rail | block runs and the model's wake-up from power-up and from sleep | startup_model_us, wake_model_us and more | 5 | 89 / 156 | 447 |
+| logic | decoder and model in Icarus and Verilator, reset test in Icarus | failures, reset_unknowns | 5 | 48 / 52 | 240 |
+| flow | the routed decoder, one Liberty corner at a time | violations, slack_slow_ns, slack_fast_ns | 5 | 3 / 4 | 16 |
 
-The runs of the whole configuration, faults included:
+The spec runs add up to TOTAL_SPEC run-seconds against 8643 in the run of f641b8f, so the
+configuration grew by GROWTH, most of it in the function bench from 0 V with the gate netlist (about 12 s
+of CPU for each simulated microsecond, design notes) and in the sleep bench. The run-seconds are not yet
+back at the earlier table, and CI took CI_TIME here, over its 30-minute aim. The longest run, function
+at ss_cold, is under a third of its 75 minutes.
 
-| configuration | runs | run-seconds | check time | verdict |
-|---|---|---|---|---|
-| signoff/semita_switch.toml, spec | 160 | 8643 | 1189 s | SIGNOFF PASS |
-| signoff/semita_switch.toml, faults (shifter body pull-down to VSS, two-sample decoder, flying capacitors of a tenth of their area) | 35 | | 253 s | each caught by its row |
-| signoff/semita_switch_crossed.toml, spec | 10 | 349 | 81 s | SIGNOFF PASS |
-| signoff/tx_arm.toml, drc, lvs, pex, spec | 5 | 8 | 26 s | SIGNOFF PASS |
-| signoff/tx_arm.toml, fault (body resistors to the gate rail, layout) | 1 | | 8 s | caught by lvs |
-| whole .ci/run, build and tests included | | | 28 min 13 s | exit 0 |
-
-The whole run took 28 minutes 13 seconds and about 160 CPU-minutes on this eight-core machine,
-against 12 minutes 26 seconds before the model, the decoder's benches, the flow and the two new
-faults. The longest run (model at ff_cold, 290 s, where the line run's operating point falls back to
-a 500 us transient one) is under a third of its 30 minutes. On the second
-machine of the first cut's review, where a bench ran 1.85 times slower, the whole run would take
-about 52 minutes, so CI fits the 30 minutes only on a machine like this one.
-
-The switching benches gate the carrier on from 100 ns before each make edge until the envelope has
-settled, and run the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
+The switching bench gates the carrier on from 100 ns before each make edge until the envelope has
+settled, and runs the decoder RTL through d_cosim, so that the carrier's 25 ps steps meet only a few
 hundred devices; the pump bench runs the RTL too. The function and idd benches keep the decoder's
 gates. The supply current comes from one pump burst and the skip after it (benches/supply.ctl,
 tested in tests/test_measurements.py): in a steady cycle the rail rises in the skip by what it fell
