@@ -222,15 +222,16 @@ the clock is stopped.
      - 7.1
      - 16.8
      - sleep, schematic and extracted TX arm
-   * - Termination on ANT 3 us into a stop (ohm)
+   * - Termination on ANT 3 us into a stop, mid code (ohm)
      - 46.2
      - 49.8
-     - 55.2
+     - 61.4
      - sleep, schematic term arm
 
-The figures come from ``signoff sim`` runs of the regulator bench at the five
-corners and of the sleep bench at tt, ss_cold and ff_hot, on the design
-before the whole CI run. The sleep current is the VDD current averaged over
+The figures come from the whole CI run of commit 5437c47 (regulator bench at
+the five corners, sleep bench at tt, ss_cold and ss_hot) and from
+``signoff sim`` of the sleep bench at ff_hot on the same circuits. The
+termination is read at the mid code (8), untrimmed. The sleep current is the VDD current averaged over
 10 us near the end of a 300 us stop, with the rail at about -1.0 V and 0.2 uA
 added on VNEG as a resistor. Its limit of 0.1 uA holds at tt. At ff_hot the
 leakage of the whole macro reaches 0.32 uA.
