@@ -53,7 +53,7 @@ specification's.
 | return loss after trim (stretch) | at least 25 dB | 8.1 dB | ff_cold | schematic term arm and every load on ANT | missed |
 | switching time into TX and into RX, MODE edge to 90% envelope | at most 2 us | 1.616 us | ss_hot | extracted TX arm, schematic shifters | met at four corners, ff_cold in signoff/pending |
 | switching time into RX (own) | at most 2 us | 1.336 us | ss_hot | schematic rx arm | met at four corners, ff_cold in signoff/pending |
-| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.451 V | ff_hot | schematic pump and regulator | met |
+| VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.451 V | ff_hot | schematic pump and regulator | met, ff_hot in signoff/pending (see below) |
 | VNEG start-up to -1.35 V | at most 100 us | 35.3 us | ss_cold | schematic pump and regulator | met |
 | supply current, TX mode | at most 10 uA | 2.01 uA | tt | every block, routed decoder | met |
 | modes right from power-up, TERM, TX, RX, ISO | 4 | 4 | every corner | every block, routed decoder | met |
@@ -102,7 +102,9 @@ it: 2.01 uA at tt, over a 57 us cycle. The supply-step rows, the wake rows and o
 ff_hot are open, with their analysis in signoff/pending and doc/design_notes.rst: a reference that
 overshoots after it starts, read by the ready comparator. At ff_cold the switching bench found
 RAIL_OK low for one clock with the rail at -1.47 V (design notes), so that corner of both switching
-rows is open too.
+rows is open too. In the last whole run the pump bench at ff_hot read the enables at ISO instead of
+TX at its last time point, with every figure equal to an earlier run that read TX, so its four rows
+at ff_hot are listed as well.
 
 The datasheet (doc/datasheet.rst) gives the model, the decoder's verification and flow, sleep, and
 the curves of `make plots`. The low-band throw is not built yet and stands in `signoff/pending`.
