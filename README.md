@@ -216,16 +216,16 @@ and flow benches simulate no corner, but signoff runs them once for each corner.
 | pump | semita_switch, decoder RTL, TX, from 0 V | vneg_v, startup_us, vneg_make_v, vneg_min_v | 5 | 270 / 318 | 1348 |
 | idd | semita_switch, decoder's routed netlist, TX | idd_ua | 1 | 227 / 227 | 227 |
 | function | semita_switch, decoder's routed netlist, from 0 V, 245 MHz probes | modes_ok, ready_us, vneg_make_v | 5 | 1029 / 1164 | 5144 |
-| sleep | semita_switch, decoder RTL, no carrier, four clock stops | term_stops, sleep_ua, wake_us, vneg_wake_v, vneg_after_wake_v, wake_modes_ok | 5 | SLEEP_MEAN / SLEEP_LONG | SLEEP_SUM |
+| sleep | semita_switch, decoder RTL, no carrier, four clock stops | term_stops, sleep_ua, wake_us, vneg_wake_v, vneg_after_wake_v, wake_modes_ok | 5 | 647 / 701 | 3237 |
 | model | block runs, the model, and semita_switch with the decoder RTL, RX to TX | switch_error_pct, make_error_pct, t_switch_model_us, t_switch_rx_model_us | 5 | 324 / 573 | 1618 |
 | model_rail | block runs and the model's wake-up from power-up and from sleep | startup_model_us, wake_model_us and more | 5 | 89 / 156 | 447 |
 | logic | decoder and model in Icarus and Verilator, reset test in Icarus | failures, reset_unknowns | 5 | 48 / 52 | 240 |
 | flow | the routed decoder, one Liberty corner at a time | violations, slack_slow_ns, slack_fast_ns | 5 | 3 / 4 | 16 |
 
-The spec runs add up to TOTAL_SPEC run-seconds against 8643 in the run of f641b8f, so the
-configuration grew by GROWTH, most of it in the function bench from 0 V with the gate netlist (about 12 s
+The spec runs add up to 22069 run-seconds against 8643 in the run of f641b8f, so the
+configuration grew about 2.6 times, most of it in the function bench from 0 V with the gate netlist (about 12 s
 of CPU for each simulated microsecond, design notes) and in the sleep bench. The run-seconds are not yet
-back at the earlier table, and CI took CI_TIME here, over its 30-minute aim. The longest run, function
+back at the earlier table, and the spec check alone took 3038 s here, over the 30-minute aim of the whole CI run. The longest run, function
 at ss_cold, is under a third of its 75 minutes.
 
 The switching bench gates the carrier on from 100 ns before each make edge until the envelope has
