@@ -463,7 +463,7 @@ Two switching decks for one instance
    ===========================================  =========  =========
 
    A carrier lead of 30 ns in place of 100 ns gave every time within 0.5 ns
-   at ss_hot. It is not in the deck, because the lead is part of the
+   at ss_hot. It is not in the deck, because the 100 ns start is part of the
    measurement that the datasheet and its plots describe.
 
 Control-language traps
