@@ -72,10 +72,10 @@ specification's.
 | termination on ANT 3 us into each of three stops (own) | 3 | 3 | every corner | schematic term arm, RTL decoder | met |
 | sleep current, CLK stopped, rail decayed, tt (own) | at most 0.1 uA | 0.0014 uA | tt | every block | met |
 | the same at every corner (own, stretch) | at most 0.1 uA | 0.32 uA | ff_hot | every block | missed |
-| rail at the make after a wake (own) | at most -1.30 V | -1.03 V | ss_hot | schematic regulator | missed, in signoff/pending |
-| highest rail after that make (own) | at most -1.25 V | -1.02 V | ss_hot | schematic regulator | missed, in signoff/pending |
+| rail at the make after a wake (own) | at most -1.30 V | -0.975 V | ff_hot | schematic regulator | missed, in signoff/pending |
+| highest rail after that make (own) | at most -1.25 V | -0.946 V | ff_hot | schematic regulator | missed, in signoff/pending |
 | wake time, first edge to the make (own) | at most 100 us | 16.8 us | ss_cold | schematic regulator | met |
-| modes right at the end of the wake windows (own) | 3 | 2 | ff_hot | schematic regulator | missed, in signoff/pending |
+| modes right at the end of the wake windows (own) | 3 | 2 | ss_cold | schematic regulator | missed, in signoff/pending |
 | level shifter flips into the term stack, VNEG -1.65 V, corners and 20 samples (own) | 4 | 4 | every run | schematic | met |
 | level shifter delay (own) | at most 50 ns | 8.0 ns | ss_hot | schematic | met |
 | transmit arm alone, insertion loss (signoff/tx_arm.toml) | at most 1.5 dB | 0.65 dB | ss_hot | extracted | met |
