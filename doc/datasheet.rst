@@ -240,7 +240,7 @@ Note that a wake does not yet meet the rail that the plan asks for at the
 make edge. The reference overshoots for about 10 us after it starts, and the
 ready comparator reads its tap against it, so RAIL_OK can be set before the
 rail has reached -1.40 V. The sleep bench measures VNEG at the make after a
-wake at -1.21 to -1.29 V (rows wake_rail and wake_rail_after, open in
+wake at -0.98 to -1.39 V (rows wake_rail and wake_rail_after, open in
 signoff/pending). Allow 40 us after you restart CLK before you transmit.
 
 Production trim

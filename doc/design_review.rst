@@ -243,7 +243,7 @@ repeats them.
        fresh crossing.
      - Regulator bench rows clock_loss_timeout and regulator_sleep_state;
        sleep bench rows wake_rail and wake_rail_after. The detector and the
-       forced TERM work; the make after a wake comes at -1.21 to -1.29 V
+       forced TERM work; the make after a wake comes at -0.98 to -1.39 V
        (schematic) because RAIL_OK is set while VREF overshoots. Open, in
        signoff/pending.
    * - R17
