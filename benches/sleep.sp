@@ -3,7 +3,7 @@ semita-switch sleep on a stopped clock, decoder RTL through d_cosim, no carrier
 .include $ROOT/spice/decoder_cosim.spice
 
 * The decoder runs as RTL, as in the pump and switching benches: with its gate netlist the
-* 100 us of wake windows would take about 20 minutes a run. The function bench starts the gate
+* 160 us of wake windows would take over half an hour a run. The function bench starts the gate
 * netlist from 0 V with CLK_OK low.
 
 * start from the regulated rail in TERM, because the start from 0 V is the function bench's

@@ -740,11 +740,11 @@ Function bench from power-up over its time
    with KLU, and its runs are allowed 75 minutes. The first probe comes 36 us into the run, 45 us for parts at 1.62 V.
 
 Sleep bench on the gate netlist
-   The sleep bench stops CLK four times and waits up to 25 us after each
-   restart, about 105 us of clocked simulation. With the gate netlist that
-   is about 20 minutes a run, so it runs the decoder RTL through d_cosim, as
-   the pump and switching benches do (6 to 9 minutes a run on a loaded
-   machine). The gate netlist's forced TERM on a low CLK_OK is shown by the
+   The sleep bench stops CLK four times and waits 40 us after each
+   restart, about 165 us of clocked simulation. At the gate netlist's 12 s
+   of CPU a microsecond that is over half an hour a run, so it runs the
+   decoder RTL through d_cosim, as the pump and switching benches do (11 to
+   12 minutes a run in the last whole CI run, on a loaded machine). The gate netlist's forced TERM on a low CLK_OK is shown by the
    function bench, which starts with the clock still, so CLK_OK holds the
    decoder in reset until the first edges.
 
