@@ -8,8 +8,9 @@ second reading of the plan added findings C1 to C4. C1 to C3 were checked by
 the shortest simulation that shows each one, and C4 by reading the ports and
 the decoder. The review of the first cut added R7 to R15, and X1 is the
 crossed-corner run that the specification's ranges call for. The review of
-the whole built design added R16 to R24, and the review of the plan for sleep
-and the low-band throw R25 to R29.
+the whole built design added R16 to R24, the review of the plan for sleep and
+the low-band throw R25 to R29, and a reading of the supply-current figure
+R30.
 
 Figures named "full run" come from ``signoff run signoff/semita_switch.toml``
 on the last design change (ready latch without holding capacitors, switching
@@ -339,3 +340,9 @@ repeats them.
        alone.
      - README CPU table from a whole CI run. Open: the run-seconds grew
        with the function bench from power-up and the sleep bench.
+   * - R30
+     - The supply current's decoder cells, from CDL, lack junction areas.
+     - medium
+     - README and datasheet say so beside the figure.
+     - Row supply_current, met. Open: no idd run with the kit's extracted
+       views of the decoder's cells.
