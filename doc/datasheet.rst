@@ -529,7 +529,7 @@ negative rail row allows, and drive and load every port with 50 ohm.
      -
      - uA
      - at most 10, tt
-     - idd, extracted; decoder cells from CDL, without junction areas
+     - idd, extracted; decoder cells from CDL (below)
    * - Regulator current
      - VDD current of the regulator alone
      -
@@ -543,8 +543,8 @@ The transmit arm alone comes from the CI run of ``signoff run
 signoff/tx_arm.toml`` at the same commit. The supply and regulator currents
 are judged at tt only. The idd bench simulates the decoder's kit cells from
 their CDL netlists, without junction areas or layout parasitics, so part of
-the decoder's clock power is not in the supply current, and it adds no load
-on VNEG. At 85 C the regulator draws up to 0.99 uA (the
+the decoder's clock power is not in the supply current. The bench adds no
+load on VNEG. At 85 C the regulator draws up to 0.99 uA (the
 regulator bench at ff_hot, run with ``signoff sim`` outside CI), over the
 0.8 uA of its typical row. The crossed corners (ss transistors with low
 passives at 1.62 V and 85 C, and ff with high passives at 1.98 V and -20 C)

@@ -55,7 +55,7 @@ specification's.
 | switching time into RX (own) | at most 2 us | 1.336 us | ss_hot | schematic rx arm | met at four corners, ff_cold in signoff/pending |
 | VNEG with 0.2 uA added load, TX | at most -1.35 V | -1.451 V | ff_hot | schematic pump and regulator | met, ff_hot in signoff/pending (see below) |
 | VNEG start-up to -1.35 V | at most 100 us | 35.3 us | ss_cold | schematic pump and regulator | met |
-| supply current, TX mode | at most 10 uA | 2.01 uA | tt | every block, routed decoder of CDL cells without junction areas or layout parasitics | met |
+| supply current, TX mode | at most 10 uA | 2.01 uA | tt | every block, routed decoder of CDL cells (see below) | met |
 | modes right from power-up, TERM, TX, RX, ISO | 4 | 4 | every corner | every block, routed decoder | met |
 | off-device gate-drain voltage, VNEG -1.65 V, 3:1 at eight phases (own) | at most 1.95 V | 1.932 V | ss_cold | schematic term arm | met |
 | off-device body-drain voltage, the same (own) | at most 1.95 V | 1.937 V | ss_cold | schematic term arm | met |
@@ -100,8 +100,8 @@ The idd bench makes TX with the routed decoder (its log shows the enables in TX 
 the rail through the make, lets it go at -1.46 V and takes the pump's first burst and the skip after
 it: 2.01 uA at tt, over a 57 us cycle. The decoder's kit cells come from their CDL netlists,
 without junction areas or layout parasitics, so part of the decoder's clock power is not in the
-figure, and the bench adds no load on VNEG. The supply-step rows, the wake rows and one wake pattern at
-ff_hot are open, with their analysis in signoff/pending and doc/design_notes.rst: a reference that
+figure. The bench adds no load on VNEG. The supply-step rows, the wake rows and one wake pattern
+at ff_hot are open, with their analysis in signoff/pending and doc/design_notes.rst: a reference that
 overshoots after it starts, read by the ready comparator. At ff_cold the switching bench found
 RAIL_OK low for one clock with the rail at -1.47 V (design notes), so that corner of both switching
 rows is open too. In the last whole run the pump bench at ff_hot read the enables at ISO instead of
