@@ -64,7 +64,7 @@ end
 
 * current over one whole skip cycle, from the first pump burst after the rail is let go and the
 * skip after it
-* A whole cycle in TX at tt lasts about 35 us, which the gates of the decoder make too long to run.
+* A whole cycle in TX at tt lasts about 57 us, which the gates of the decoder make too long to run.
 let burst_flag = v(xsw.xcore.pump_on)
 let rail = v(VNEG)
 let supply = -i(vdd)

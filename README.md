@@ -235,7 +235,7 @@ settled, and runs the decoder RTL through d_cosim, so that the carrier's 25 ps s
 hundred devices; the pump bench runs the RTL too. The function and idd benches keep the decoder's
 gates. The supply current comes from one pump burst and the skip after it (benches/supply.ctl,
 tested in tests/test_measurements.py): in a steady cycle the rail rises in the skip by what it fell
-over the burst, so the skip's slope gives the cycle, about 34 us in TX at tt, too long to run with
+over the burst, so the skip's slope gives the cycle, 57 us in TX at tt in the idd run, too long to run with
 the decoder's gates. Benches that start the reservoir near the regulated rail hold it through a switch for the
 operating point and let a failed operating point run 500 us as a transient one, so that the
 reference and the compensated divider settle. Magic lists each of the transmit arm's 216 fingers as
